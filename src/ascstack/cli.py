@@ -1,0 +1,77 @@
+"""The ascstack command."""
+
+import sys
+from pathlib import Path
+
+import click
+
+from ascstack import KIT, DesignError
+from ascstack.gds import GdsError, drawn_area
+from ascstack.magic import MagicError
+from ascstack.values import length_nm
+
+
+def _fail(message):
+    click.echo(f"ascstack: {message}", err=True)
+    sys.exit(1)
+
+
+@click.group()
+def main():
+    """Draw IHP SG13G2 primitives and the drive tile."""
+
+
+@main.group()
+def prim():
+    """Draw one primitive cell."""
+
+
+@prim.command()
+@click.option("--wcs", required=True, help="total CS width, e.g. 40u")
+@click.option("--wcg", default=None, help="total CG width (default: the CS width)")
+@click.option("--fingers", required=True, type=int, help="CS/CG finger pairs")
+@click.option("--l", "length", default="0.6u", show_default=True, help="gate length of both devices")
+@click.option("--shared-diff", is_flag=True, help="leave the mid diffusion uncontacted")
+@click.option("--name", default=None, help="cell name (default cascode_<fingers>f)")
+@click.option("--kit", default=KIT, show_default=True, help="process kit")
+@click.option("--build", default="build", show_default=True, type=click.Path(file_okay=False))
+@click.option("--report", is_flag=True, help="print drawn area against the rule-derived minimum")
+def cascode(wcs, wcg, fingers, length, shared_diff, name, kit, build, report):
+    """A stacked CS/CG pair of sg13_hv_nmos."""
+    from ascstack.prim import cascode as generator
+    from ascstack import magic, netlist
+
+    try:
+        if kit != KIT:
+            raise DesignError(f"unknown kit '{kit}'; ascstack draws for {KIT} only")
+        if fingers < 1:
+            raise DesignError(f"fingers must be a positive whole number, not {fingers}")
+        cell = generator.Cascode(
+            name=name or f"cascode_{fingers}f",
+            wcs=length_nm(wcs, "--wcs"),
+            wcg=length_nm(wcg if wcg is not None else wcs, "--wcg"),
+            fingers=fingers,
+            length=length_nm(length, "--l"),
+            shared_diff=shared_diff,
+        )
+        layout = generator.draw(cell)
+    except DesignError as error:
+        _fail(str(error))
+
+    try:
+        gds = magic.run(layout, build)
+    except MagicError as error:
+        _fail(str(error))
+    spice = netlist.render("cascode.spice.j2", Path(build) / "spice" / f"{cell.name}.spice",
+                           cell=cell, devices=generator.devices(cell))
+    click.echo(f"{cell.name}: {gds} {spice}")
+
+    if report:
+        try:
+            drawn = drawn_area(gds, cell.name)
+        except GdsError as error:
+            _fail(str(error))
+        minimum = generator.minimum_area(cell)
+        click.echo(f"drawn area        {drawn:10.3f} um2")
+        click.echo(f"rule minimum      {minimum:10.3f} um2")
+        click.echo(f"drawn / minimum   {drawn / minimum:10.4f}")

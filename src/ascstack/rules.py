@@ -1,0 +1,60 @@
+"""Layout rule values of SG13G2 that the generators use, by rule name."""
+
+# SG13G2 Layout Rules, sections 3.1 and 5.5 to 5.20, in um
+RULES = {
+    "grid": 0.005,
+    "Act.a": 0.15,
+    "Act.b": 0.21,
+    "Act.c": 0.23,
+    "TGO.a": 0.27,
+    "TGO.c": 0.34,
+    "Gat.a3": 0.45,
+    "Gat.a4": 0.40,
+    "Gat.b": 0.18,
+    "Gat.b1": 0.25,
+    "Gat.c": 0.18,
+    "Gat.d": 0.07,
+    "pSD.c1": 0.03,
+    "pSD.d": 0.18,
+    "pSD.j1": 0.40,
+    "Cnt.a": 0.16,
+    "Cnt.b": 0.18,
+    "Cnt.c": 0.07,
+    "Cnt.d": 0.07,
+    "Cnt.e": 0.14,
+    "Cnt.f": 0.11,
+    "M1.a": 0.16,
+    "M1.b": 0.18,
+    "M1.c": 0.00,
+    "M1.c1": 0.05,
+    "M1.d": 0.09,
+    "V1.a": 0.19,
+    "V1.b": 0.22,
+    "V1.c": 0.01,
+    "V1.c1": 0.05,
+    "M2.a": 0.20,
+    "M2.b": 0.21,
+    "M2.c": 0.005,
+    "M2.c1": 0.05,
+    "M2.d": 0.144,
+    "M2.e_width": 0.39,
+    "LU.b": 20.0,
+}
+
+# Lengths at which the SG13G2 Process Specification (sections 2.4 and 2.5)
+# rates VGS at 3.3 V. Gat.a3 and Gat.a4 allow shorter gates with no rating.
+RATED_LENGTH = {
+    "sg13_hv_nmos": 0.60,
+    "sg13_hv_pmos": 0.50,
+}
+
+GRID_NM = 5
+
+
+def nm(rule):
+    """A rule value in integer nanometres."""
+    return round(RULES[rule] * 1000)
+
+
+def rated_length_nm(device):
+    return round(RATED_LENGTH[device] * 1000)
