@@ -15,6 +15,8 @@ def length_nm(text, what="length"):
     if not match:
         raise DesignError(f"{what} '{text}' is not a number with a unit (for example 40u or 600n)")
     number, unit = match.groups()
+    if not unit:
+        raise DesignError(f"{what} '{text}' has no unit; use n, nm, u or um")
     if unit.lower() not in _SCALE_NM:
         raise DesignError(f"{what} '{text}' has an unknown unit '{unit}'; use n, nm, u or um")
     value = float(number) * _SCALE_NM[unit.lower()]

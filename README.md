@@ -1,0 +1,45 @@
+# ascstack
+
+ascstack draws the active devices of 2.45 GHz transmit tiles on IHP SG13G2.
+Each primitive is one cell, drawn by Python that writes Magic Tcl and
+netlisted from a Jinja2 template with the same parameters. Every cell passes
+the kit's DRC and LVS alone. The first primitive is the stacked CS/CG pair of
+`sg13_hv_nmos`, and the first client is `drive`, a multimode differential
+cascode driver.
+
+## Commands
+
+Draw the default cell, a 10-finger pair with a shared mid diffusion, and print
+its drawn area against the area that the layout rules force:
+
+    pip install -e ".[test]" && ascstack prim cascode --wcs 40u --fingers 10 --shared-diff --report
+
+Run the tests:
+
+    make test
+
+The cell is written to `build/tcl/`, `build/mag/`, `build/gds/` and
+`build/spice/`. `make cells` builds every cell of `signoff/prims.toml`.
+
+| Option | Meaning | Default |
+|---|---|---|
+| `--wcs` | total CS width | required |
+| `--wcg` | total CG width, at least the CS width | the CS width |
+| `--fingers` | CS/CG finger pairs | required |
+| `--l` | gate length of both devices, at least the rated 0.6 um | 0.6u |
+| `--shared-diff` | leave the mid diffusion uncontacted, gates at Gat.b1 | contacted, with a MID port |
+| `--name` | cell name | `cascode_<fingers>f` |
+| `--report` | drawn area, rule-derived minimum and their ratio | off |
+
+## Tools
+
+The project needs Magic, KLayout, netgen and ngspice with the IHP SG13G2 PDK
+under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's
+sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. What is
+not met yet is listed in `signoff/pending`. CI (`.ci/run`) builds every cell
+from source, runs the tests and then `signoff run signoff/prims.toml`.
+
+## Documents
+
+- `doc/design_review.rst`: the findings on the plan and where each is covered.
+- `study/`: short simulations behind the second review's cases.
