@@ -157,9 +157,12 @@ The cases below came from a second reading of the plan and the specification (is
    * - R2-1
      - The constant-gm reference has no start-up circuit, and no bench powers the tile up from 0 V,
        so a reference that stays at zero current would go unnoticed.
-     - Not built yet. The bias gets a start-up branch that turns itself off once the reference runs.
-       A transient bench powers the tile up from discharged nodes and requires the planned current at
-       every corner and crossing. A study is in ``study/startup/`` (see study/startup/README.md).
+     - Holds, not built yet. In the study of ``study/startup/`` (``sh study/startup/run.sh``) a
+       beta multiplier held at zero current at full supply stayed there for 4.6 ms at tt and 1.3 ms
+       at ff, -40 C. With a start-up branch of four hv devices it reached its operating-point current
+       at tt, ss and ff, and the branch then drew 0.5 uA to 1.8 uA. The bias gets such a branch, and a
+       transient bench powers the tile up from discharged nodes and requires the planned current at
+       every corner and crossing.
      - Pending row ``plan:drive:startup``
    * - R2-2
      - The crossings run only the sp bench, which cannot see the current of a constant-gm bias move
@@ -184,10 +187,12 @@ The cases below came from a second reading of the plan and the specification (is
    * - R2-5
      - Stepping the modes with ``alterparam``, with or without ``reset``, does not keep a mismatch
        sample from one mode to the next.
-     - To be settled by a short study in ``study/mode_stepping/`` (see
-       study/mode_stepping/README.md). The benches will step the enable sources with ``alter`` on
-       their DC values and no ``reset``, and a check will confirm that the draw is kept while the
-       enables change.
+     - Holds in part, not built yet. The study of ``study/mode_stepping/``
+       (``sh study/mode_stepping/run.sh``, three hv devices, ``.op``) showed that ``alterparam``
+       without ``reset`` leaves the enables unchanged. With ``reset`` the draw was kept only while
+       the seed came from ``.options seed`` in the deck, and was drawn again when the seed was set
+       once. ``alter`` on the enable sources' DC values changed the enables and kept every draw. The
+       benches will step the modes that way, with a check that the draw is kept and the enables move.
      - Pending row ``plan:drive:mode_stepping``
    * - R2-6
      - The series capacitors of the output match sit on the tile, but the tile has no port for their

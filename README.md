@@ -41,5 +41,6 @@ from source, runs the tests and then `signoff run signoff/prims.toml`.
 
 ## Documents
 
+- `doc/cascode.rst`: the stacked pair, its ports and its density figures.
 - `doc/design_review.rst`: the findings on the plan and where each is covered.
 - `study/`: short simulations behind the second review's cases.

@@ -11,7 +11,7 @@ Circuit (every deck): three sg13_hv_nmos, w=1u l=0.6u, drain 1.0 V, gate = own e
 `venK g{K} 0 {enK}`, with `.param enK=3.3`. Modes: full (all on), mid (en3=0), low (en2=en3=0).
 `.op` per mode; a `RESULT` line prints enable voltages, drain currents (uA), delvto (mV), factuo1.
 
-Run: `sh /work/main/study/mode_stepping/run.sh` (fresh `/tmp/mode_stepping.XXXXXX`, kit `.spiceinit` copy, `PDK=ihp-sg13g2`, `ngspice -b`, <1 s).
+Run: `sh study/mode_stepping/run.sh` (fresh `/tmp/mode_stepping.XXXXXX`, kit `.spiceinit` copy, `PDK=ihp-sg13g2`, `ngspice -b`, <1 s).
 
 | deck (seed) | mode | en1/en2/en3 V | id1 / id2 / id3 uA | delvto1 / delvto2 / delvto3 mV |
 |---|---|---|---|---|
