@@ -9,7 +9,6 @@ from ascstack.cli import main
 from ascstack.gds import GdsError, drawn_area
 from ascstack.netlist import render
 from ascstack.prim import cascode
-from conftest import needs_magic
 
 
 def run(tmp_path, *words, env=None):
@@ -114,21 +113,14 @@ def test_missing_magic_fails_and_names_run_folder(tmp_path):
     assert str(build / "runs" / "magic" / "cascode_2f") in result.output
 
 
-def test_failing_magic_fails_and_names_run_folder(tmp_path):
-    folder = fake_magic(tmp_path, "exit 3")
+@pytest.mark.parametrize("body, message", [("exit 3", "magic exited with 3"), ("exit 0", "magic wrote no")])
+def test_failing_magic_fails_and_names_run_folder(tmp_path, body, message):
+    folder = fake_magic(tmp_path, body)
     result, build = run(tmp_path, "--wcs", "8u", "--fingers", "2",
                         env={"PATH": f"{folder}:{os.environ['PATH']}"})
     assert result.exit_code == 1
-    assert "magic exited with 3" in result.output
+    assert message in result.output
     assert str(build / "runs" / "magic" / "cascode_2f") in result.output
-
-
-def test_silent_magic_that_writes_nothing_fails(tmp_path):
-    folder = fake_magic(tmp_path, "exit 0")
-    result, _ = run(tmp_path, "--wcs", "8u", "--fingers", "2",
-                    env={"PATH": f"{folder}:{os.environ['PATH']}"})
-    assert result.exit_code == 1
-    assert "magic wrote no" in result.output
 
 
 def test_unreadable_gds_fails(tmp_path):
@@ -159,7 +151,6 @@ def gates_in_gds(path, name):
     return sorted(gates)
 
 
-@needs_magic
 @pytest.mark.parametrize("words, fingers", [
     (["--wcs", "8u", "--fingers", "2", "--shared-diff"], 2),
     (["--wcs", "12u", "--fingers", "3"], 3),
@@ -179,7 +170,6 @@ def test_layout_and_netlist_agree(tmp_path, words, fingers):
     assert gates_in_gds(build / "gds" / "pair.gds", "pair") == sorted(devices)
 
 
-@needs_magic
 def test_report_of_default_cell_is_within_five_percent(tmp_path):
     result, _ = run(tmp_path, "--wcs", "40u", "--fingers", "10", "--shared-diff", "--report")
     assert result.exit_code == 0, result.output

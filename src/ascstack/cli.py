@@ -44,8 +44,6 @@ def cascode(wcs, wcg, fingers, length, shared_diff, name, kit, build, report):
     try:
         if kit != KIT:
             raise DesignError(f"unknown kit '{kit}'; ascstack draws for {KIT} only")
-        if fingers < 1:
-            raise DesignError(f"fingers must be a positive whole number, not {fingers}")
         cell = generator.Cascode(
             name=name or f"cascode_{fingers}f",
             wcs=length_nm(wcs, "--wcs"),

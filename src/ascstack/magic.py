@@ -32,9 +32,6 @@ class Layout:
     def port(self, net, layer, x0, y0, x1, y1):
         self.ports.append((net, layer, x0, y0, x1, y1))
 
-    def boxes(self, layer):
-        return [shape[1:] for shape in self.shapes if shape[0] == layer]
-
     def tcl(self, mag_path, gds_path):
         lines = [
             "drc off",

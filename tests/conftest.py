@@ -1,5 +1,0 @@
-import shutil
-
-import pytest
-
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not on PATH")
