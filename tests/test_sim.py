@@ -1,4 +1,5 @@
 import csv
+import dataclasses
 import os
 import re
 import shutil
@@ -52,8 +53,7 @@ def locked_corners():
 REFUSED = [
     (["--bench", "op", "--corners", "nocorner"], "unknown corner nocorner"),
     (["--bench", "nobench"], "unknown bench 'nobench'"),
-    (["--bench", "pcomp"], "bench pcomp is not built yet"),
-    (["--bench", "sp,stress"], "bench stress is not built yet"),
+    (["--bench", "sp,nostress"], "unknown bench 'nostress'"),
     (["--bench", "op", "--mc", "0"], "--mc 0"),
     (["--bench", "op", "--mc", "-3"], "--mc -3"),
     (["--bench", "op", "--jobs", "0"], "--jobs 0"),
@@ -486,7 +486,8 @@ def test_broken_netlist_line_fails_and_names_the_run(tmp_path, where, said):
 
 def test_missing_post_figure_fails_through_the_command(tmp_path, monkeypatch):
     need_ngspice()
-    monkeypatch.setattr(runner, "TERMINAL_FIGURES", runner.TERMINAL_FIGURES + ("dc_nosuch_max",))
+    op = runner.BENCHES["op"]
+    monkeypatch.setitem(runner.BENCHES, "op", dataclasses.replace(op, post_figures=op.post_figures + ("dc_nosuch_max",)))
     out = tmp_path / "out"
     result = sim("--bench", "op", "--corners", "typ,slow", "--jobs", 1, "--build", tmp_path / "build", "--out", out)
     assert result.exit_code == 1
@@ -494,7 +495,7 @@ def test_missing_post_figure_fails_through_the_command(tmp_path, monkeypatch):
     assert str(out.resolve() / "runs" / "op") in result.output
 
 
-# Plots of the sp bench
+# Plots
 
 class Recorder:
     def __init__(self, fail=False):
@@ -525,8 +526,8 @@ def sp_runs():
 def test_plots_get_the_nominal_folders_and_the_sample_spreads(tmp_path):
     recorder = Recorder()
     typical = runner.read_corners(LIMITS)["typ"]
-    files, note = runner.write_plots(recorder, sp_runs(), tmp_path, typical)
-    assert note is None
+    files, notes = runner.write_plots(recorder, sp_runs(), tmp_path, typical)
+    assert notes == []
     assert recorder.calls == [
         ("sparams", {"typ": Path("runs/sp/typ"), "slow": Path("runs/sp/slow")}, tmp_path / "plots"),
         ("histogram", [1.6, 1.4], tmp_path / "plots" / "sp_s21_spread_mismatch.png"),
@@ -537,9 +538,9 @@ def test_plots_get_the_nominal_folders_and_the_sample_spreads(tmp_path):
 def test_plots_without_the_typical_corner_say_so(tmp_path):
     recorder = Recorder()
     slow_only = [run for run in sp_runs() if run.corner == "slow"]
-    files, note = runner.write_plots(recorder, slow_only, tmp_path, None)
+    files, notes = runner.write_plots(recorder, slow_only, tmp_path, None)
     assert [call[0] for call in recorder.calls] == ["sparams"]
-    assert "no Touchstone files" in note
+    assert "no Touchstone files" in notes[0]
 
 
 def test_a_plot_that_fails_ends_the_command(tmp_path):
@@ -550,7 +551,7 @@ def test_a_plot_that_fails_ends_the_command(tmp_path):
 def test_plots_module_without_a_function_is_refused(monkeypatch):
     import types
     monkeypatch.setitem(sys.modules, "ascstack.sim.plots", types.SimpleNamespace(plot_sparams=print))
-    with pytest.raises(runner.SimError, match="has no plot_spread_histogram, write_touchstone"):
+    with pytest.raises(runner.SimError, match="has no plot_spread_histogram, write_touchstone, plot_compression"):
         runner.load_plots()
 
 

@@ -344,7 +344,7 @@ def sim_drive(bench_names, corners, mc, jobs, extracted, kit, build, out):
         runner.check_sections(root, chosen, mc)
         if extracted is not None and not Path(extracted).is_file():
             raise runner.SimError(f"--extracted {extracted} is not a file")
-        plots = runner.load_plots() if any(bench.name == "sp" for bench in benches) else None
+        plots = runner.load_plots() if any(bench.name in runner.PLOTTED for bench in benches) else None
         if shutil.which("ngspice") is None:
             raise runner.SimError("ngspice is not on PATH")
         array, bias = tile.plan(DEFAULT_CELLS, DEFAULT_MODES)
@@ -378,11 +378,11 @@ def sim_drive(bench_names, corners, mc, jobs, extracted, kit, build, out):
     written = [runner.write_csv(rows, out / "results.csv"), runner.write_run_figures(runs, out / "runs.csv")]
     if plots is not None:
         try:
-            files, note = runner.write_plots(plots, runs, out, typical if typical in chosen else None)
+            files, notes = runner.write_plots(plots, runs, out, typical if typical in chosen else None, build)
         except runner.SimError as error:
             _fail(str(error))
         written += files
-        if note:
+        for note in notes:
             click.echo(f"sim: {note}", err=True)
     click.echo(f"sim: {' '.join(_shown(path) for path in written)}", err=True)
 

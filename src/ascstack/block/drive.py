@@ -1,10 +1,13 @@
 """The drive tile: its cell array, bias and mode table, rendered as one netlist."""
 
+import json
+import math
 from pathlib import Path
 from types import SimpleNamespace
 
 from ascstack import DesignError, modes as mode_table, netlist
 from ascstack.design.bias import I_REF, RPPD_DW, RPPD_END, Bias
+from ascstack.rules import RATED_LENGTH
 from ascstack.prim import array as array_generator
 from ascstack.sim import sparams
 from ascstack.sim.balun import BALUN
@@ -75,6 +78,114 @@ def parked_devices(array, modes):
 SWEEP = dict(points=199, start="0.1e9", stop="10e9", centre="2.45e9")
 
 
+# Compression sweep: available input power per level, coarse away from
+# compression. Each level holds PERIODS periods of the tone, and the first
+# SETTLE are dropped. The two lowest levels give the small-signal gain.
+PCOMP = dict(frequency=2.45e9, periods=14, settle=6, points_per_period=48,
+             levels_dbm=(-24, -16, -10, -6, -4, -3, -2, -1, 0, 1, 2, 4),
+             source_ohms=100.0, load_ohms=100.0)
+
+
+def available_amplitude(dbm, ohms):
+    """Open-circuit amplitude of a source of ohms that has dbm available."""
+    return math.sqrt(8 * ohms * 1e-3 * 10 ** (dbm / 10))
+
+
+def staircase(plan):
+    """PWL points of the tone's amplitude: each level ramps in over one period."""
+    period = 1 / plan["frequency"]
+    points, start = ["0 0"], 0.0
+    for dbm in plan["levels_dbm"]:
+        amplitude = available_amplitude(dbm, plan["source_ohms"])
+        points += [f"{start + period:.6e} {amplitude:.6e}", f"{start + plan['periods'] * period:.6e} {amplitude:.6e}"]
+        start += plan["periods"] * period
+    return " ".join(points)
+
+
+def pcomp_plan(array, modes, plan=None):
+    """The sweep that the pcomp deck runs and its post step reads, as one record."""
+    plan = dict(PCOMP if plan is None else plan)
+    plan["levels_dbm"] = list(plan["levels_dbm"])
+    plan["modes"] = codes(array, modes)
+    plan["weights"] = sorted(array.weights, reverse=True)
+    plan["span"] = ["full", "low"]
+    return plan
+
+
+def render_pcomp(array, bias, build, values, plan=None, modes=None, name="drive_pcomp"):
+    """The pcomp deck and its plan; modes and name give a shorter copy for the cross-checks."""
+    plan = pcomp_plan(array, bias.modes if modes is None else modes, plan)
+    period = 1 / plan["frequency"]
+    folder = Path(build) / "benches"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.json").write_text(json.dumps(plan, indent=2) + "\n")
+    return netlist.render(
+        "bench_pcomp.sp.j2", folder / f"{name}.sp", **{**values, "codes": plan["modes"]}, plan=plan,
+        staircase=staircase(plan), omega=f"{2 * math.pi * plan['frequency']:.10e}",
+        step=f"{period / plan['points_per_period']:.4e}",
+        stop=f"{len(plan['levels_dbm']) * plan['periods'] * period:.6e}")
+
+
+# Stress transient at the OCP1dB drive: the peaks are read over the last
+# periods, at twice the sweep's points per period.
+# model cards of the kit's hv devices, as ngspice's expanded listing names them
+HV_MODELS = {"sg13g2_hv_nmos_psp": "sg13_hv_nmos", "sg13g2_hv_pmos_psp": "sg13_hv_pmos"}
+
+STRESS = dict(periods=16, settle=8, points_per_period=96, feed_rounds=2, rest_limit=0.010)
+
+
+def sweep_windows(plan):
+    """First and last sample of each level's window in the sweep, linearized at the sweep's step."""
+    points, periods, settle = plan["points_per_period"], plan["periods"], plan["settle"]
+    return [(index * periods * points + settle * points, (index + 1) * periods * points - 1)
+            for index in range(len(plan["levels_dbm"]))]
+
+
+def parked_probes(array, modes):
+    """Drain-current vectors of the CG devices that each mode parks, on both sides."""
+    parked = parked_devices(array, modes)
+    return {name: [f"@n.xdut.xarray_{side}.{device}.nsg13_hv_nmos[ids]" for side in ("p", "n") for device in devices]
+            for name, devices in parked.items()}
+
+
+def parked_gates(array, modes):
+    """Gate and drain net of every CG gate that each mode parks, as the deck names them."""
+    return {name: [[f"xdut.cg{weight}_{side}", f"out{side}"] for side in ("p", "n")
+                   for weight in sorted(array.weights) if weight not in cells]
+            for name, cells in modes.items()}
+
+
+def feed_ohms(parts):
+    """DC resistance from the feed to the drain: the choke and the shunt inductor in parallel."""
+    choke, shunt = parts.choke.series_r, parts.output_shunt.series_r
+    return choke * shunt / (choke + shunt)
+
+
+def render_stress(array, bias, build, values, plan=None):
+    sweep = pcomp_plan(array, bias.modes, plan)
+    period = 1 / sweep["frequency"]
+    probes = parked_probes(array, bias.modes)
+    record = dict(STRESS, frequency=sweep["frequency"], modes=sweep["modes"], weights=sweep["weights"],
+                  top="xdut", supply="vdd", drains=["outp", "outn"], mids=["xdut.mid_p", "xdut.mid_n"],
+                  parked_gates=parked_gates(array, bias.modes), parked_probes=probes,
+                  hv_models={model: dict(device=device, rated_length_um=RATED_LENGTH[device])
+                             for model, device in HV_MODELS.items()},
+                  sweep=sweep)
+    folder = Path(build) / "benches"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "drive_stress.json").write_text(json.dumps(record, indent=2) + "\n")
+    every_probe = sorted({probe for mode in probes.values() for probe in mode})
+    return netlist.render(
+        "bench_stress.sp.j2", folder / "drive_stress.sp", **values, plan=sweep,
+        staircase=staircase(sweep), omega=f"{2 * math.pi * sweep['frequency']:.10e}",
+        step=f"{period / sweep['points_per_period']:.4e}",
+        sweep_stop=f"{len(sweep['levels_dbm']) * sweep['periods'] * period:.6e}",
+        windows=sweep_windows(sweep), feed_ohms=f"{feed_ohms(values['inductors']):.6f}",
+        feed_rounds=STRESS["feed_rounds"], parked_probes=every_probe,
+        exact_step=f"{period / STRESS['points_per_period']:.4e}",
+        exact_stop=f"{STRESS['periods'] * period:.6e}")
+
+
 def matches():
     """The output and input match of one side, sized for the tile's measured admittances."""
     from ascstack.design import match
@@ -113,7 +224,9 @@ def render_benches(array, bias, build):
                            mu_start=sparams.MU_START,
                            mu_lines=sparams.mu_lines, mu_end=sparams.mu_end),
             netlist.render("bench_admittance.sp.j2", folder / "drive_admittance.sp", **values, **SWEEP),
-            netlist.render("bench_power_up.sp.j2", folder / "drive_power_up.sp", **values, **power_up)]
+            netlist.render("bench_power_up.sp.j2", folder / "drive_power_up.sp", **values, **power_up),
+            render_pcomp(array, bias, build, values),
+            render_stress(array, bias, build, values)]
 
 
 def _us(seconds):

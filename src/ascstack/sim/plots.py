@@ -225,3 +225,101 @@ def write_touchstone(folder, out_dir, prefix="drive_typ", modes=None, z0=Z0):
             raise PlotError(f"scikit-rf wrote no {path}")
         written.append(path)
     return written
+
+
+# Compression
+
+LEVEL_COLUMNS = ("mode", "level_dbm", "pin_dbm", "pout_dbm", "gain_db", "pdc_mw", "pae_pct")
+
+
+def read_levels(folder, modes=None):
+    """The pcomp post step's pcomp_levels.csv of a run folder, as {mode: {column: array}}."""
+    path = Path(folder) / "pcomp_levels.csv"
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    rows = path.read_text().splitlines()
+    if not rows or tuple(rows[0].split(",")) != LEVEL_COLUMNS:
+        raise PlotError(f"{path}: header is not {','.join(LEVEL_COLUMNS)}")
+    found = {}
+    for number, line in enumerate(rows[1:], 2):
+        fields = line.split(",")
+        if len(fields) != len(LEVEL_COLUMNS):
+            raise PlotError(f"{path}:{number}: {len(fields)} fields, {len(LEVEL_COLUMNS)} expected")
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise PlotError(f"{path}:{number}: a value is not a number") from None
+        found.setdefault(fields[0], []).append(values)
+    if not found:
+        raise PlotError(f"{path} holds no level")
+    missing = [mode for mode in modes or () if mode not in found]
+    if missing:
+        raise PlotError(f"{path} holds no level of mode {', '.join(missing)}")
+    picked = modes or list(found)
+    return {mode: {name: np.array([row[index] for row in found[mode]])
+                   for index, name in enumerate(LEVEL_COLUMNS[1:])} for mode in picked}
+
+
+def compression_figure(corner, levels):
+    """Gain, PAE and supply power against output power, one colour per mode."""
+    figure = Figure(figsize=(8, 9), layout="constrained")
+    FigureCanvasAgg(figure)
+    panels = figure.subplots(3, 1, sharex=True)
+    for index, (mode, sweep) in enumerate(levels.items()):
+        for axes, column in zip(panels, ("gain_db", "pae_pct", "pdc_mw")):
+            axes.plot(sweep["pout_dbm"], sweep[column], "o-", color=f"C{index}", markersize=3, label=mode)
+    for axes, label in zip(panels, ("gain (dB)", "PAE (%)", "supply power (mW)")):
+        axes.set_ylabel(label)
+        axes.grid(True, alpha=0.3)
+    panels[0].legend(fontsize=8)
+    panels[-1].set_xlabel("output power into 100 ohm differential (dBm)")
+    panels[0].set_title(f"pcomp, corner {corner}: stepped 2.45 GHz tone, modes {', '.join(levels)}")
+    return figure
+
+
+def plot_compression(folders_by_corner, out_dir, modes=None):
+    """One PNG per corner, pcomp_<corner>.png, from the levels that the post step wrote."""
+    if not folders_by_corner:
+        raise PlotError("no run folders to plot")
+    read = {_plain(corner, "corner"): read_levels(folder, modes) for corner, folder in folders_by_corner.items()}
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for corner, levels in read.items():
+        path = out_dir / f"pcomp_{corner}.png"
+        compression_figure(corner, levels).savefig(path, dpi=120)
+        written.append(path)
+    return written
+
+
+# Stress
+
+def plot_stress_waveforms(folder, path, corner, nets, mode="full", window=None):
+    """Node waveforms of one mode's exact-drive transient (stress_<mode>.raw), in ns against V.
+
+    nets maps a label to a net name as the raw names it, e.g. {"drain": "outp"}.
+    """
+    from ascstack.sim import rawfile
+
+    try:
+        plot = rawfile.read(Path(folder) / f"stress_{mode}.raw")
+        time = np.array(plot["time"])
+        waves = {label: np.array(plot[f"v({net})"]) for label, net in nets.items()}
+    except rawfile.RawError as error:
+        raise PlotError(str(error)) from None
+    shown = np.ones(time.size, bool) if window is None else (time >= window[0]) & (time <= window[1])
+
+    figure = Figure(figsize=(9, 5), layout="constrained")
+    FigureCanvasAgg(figure)
+    axes = figure.subplots()
+    for index, (label, wave) in enumerate(waves.items()):
+        axes.plot(time[shown] * 1e9, wave[shown], color=f"C{index}", label=f"{label} ({nets[label]})")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("node voltage (V)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title(f"stress, corner {corner}, {mode} mode at its OCP1dB drive")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=120)
+    return path

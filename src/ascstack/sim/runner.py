@@ -28,9 +28,8 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RES_CAP = ("typ", "bcs", "wcs")
 CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
 
-# top instance and post step of the op bench
+# top instance of the benches
 TOP = "Xdut"
-TERMINAL_FIGURES = ("dc_terminal_max", "dc_vgs_max", "dc_vgd_max", "dc_vgb_max", "dc_vds_max")
 
 # figure lines of a rendered deck
 ECHOED = re.compile(r'^\s*echo\s+"([A-Za-z_]\w*)\s*=\s*\$', re.M)
@@ -53,7 +52,11 @@ class SimError(RuntimeError):
 class Bench:
     name: str
     deck: str
-    post: bool = False
+    # module of the post step and the figures that it must print
+    post: str = ""
+    post_figures: tuple = ()
+    # the plan that the post step reads, under build/benches
+    plan: str = ""
     # measures that fail on a tile without the probed device, as in signoff's may_fail
     may_fail: tuple = ()
     # printed only when those measures succeed, which needs the schematic's device names
@@ -61,13 +64,17 @@ class Bench:
 
 
 BENCHES = {
-    "op": Bench("op", "drive_op.sp", post=True),
+    "op": Bench("op", "drive_op.sp", post="ascstack.sim.terminals",
+                post_figures=("dc_terminal_max", "dc_vgs_max", "dc_vgd_max", "dc_vgb_max", "dc_vds_max")),
     "power_up": Bench("power_up", "drive_power_up.sp", may_fail=("ramp_startup_ids", "held_startup_ids"),
                       schematic_only=("startup_end_ua",)),
     "sp": Bench("sp", "drive_sp.sp"),
     "admittance": Bench("admittance", "drive_admittance.sp"),
+    "pcomp": Bench("pcomp", "drive_pcomp.sp", post="ascstack.sim.pcomp", plan="drive_pcomp.json",
+                   post_figures=("ocp1db_full_dbm", "ocp1db_span_db", "pae_full_pct", "dc_saving_pct")),
+    "stress": Bench("stress", "drive_stress.sp", post="ascstack.sim.stress", plan="drive_stress.json",
+                    post_figures=("vgs_peak_v", "vgd_peak_v", "vgb_peak_v", "vds_peak_v")),
 }
-NOT_BUILT = ("pcomp", "stress")
 
 
 @dataclass(frozen=True)
@@ -129,8 +136,6 @@ def split_list(text, option):
 def parse_benches(text):
     names = split_list(text, "--bench")
     for name in names:
-        if name in NOT_BUILT:
-            raise SimError(f"bench {name} is not built yet; the built benches are {', '.join(BENCHES)}")
         if name not in BENCHES:
             raise SimError(f"unknown bench '{name}'; the built benches are {', '.join(BENCHES)}")
     return [BENCHES[name] for name in names]
@@ -280,9 +285,19 @@ def deck_figures(text):
 def required_figures(bench, text, extracted):
     skipped = set(bench.may_fail) | (set(bench.schematic_only) if extracted else set())
     names = [name for name in deck_figures(text) if name not in skipped]
-    if not names:
+    if not names and not bench.post_figures:
         raise SimError(f"bench {bench.name} prints no figure")
     return names
+
+
+def post_command(bench, run_folder, build, netlist, modes):
+    if not bench.post:
+        return ()
+    if bench.post == "ascstack.sim.terminals":
+        return (sys.executable, "-m", bench.post, "--top", TOP, "--modes", ",".join(modes),
+                "--dir", str(run_folder), "--deck", "run.sp", "--cells", str(netlist))
+    return (sys.executable, "-m", bench.post, "--plan", str(build / "benches" / bench.plan),
+            "--dir", str(run_folder))
 
 
 def folder_name(corner, sample):
@@ -319,12 +334,9 @@ def plan(benches, corners, samples, typical, build, out, netlist, root, modes, e
             run_folder.mkdir(parents=True)
             shutil.copy(root / SPICEINIT, run_folder / ".spiceinit")
             (run_folder / "run.sp").write_text(compose(text, root, corner, sample, parts, netlist))
-            post = ()
-            if bench.post:
-                post = (sys.executable, "-m", "ascstack.sim.terminals", "--top", TOP, "--modes", ",".join(modes),
-                        "--dir", str(run_folder), "--deck", "run.sp", "--cells", str(netlist))
+            post = post_command(bench, run_folder, build, netlist, modes)
             tasks.append(Task(bench.name, corner.name, sample, str(run_folder), environment, post,
-                              tuple(required), TERMINAL_FIGURES if bench.post else (), bench.may_fail))
+                              tuple(required), bench.post_figures, bench.may_fail))
     return tasks
 
 
@@ -496,38 +508,68 @@ def table_lines(rows):
     return lines
 
 
-# Plots of the sp bench
+# Plots
 
-PLOT_FUNCTIONS = ("plot_sparams", "plot_spread_histogram", "write_touchstone")
+PLOT_FUNCTIONS = ("plot_sparams", "plot_spread_histogram", "write_touchstone", "plot_compression",
+                  "plot_stress_waveforms")
+PLOTTED = ("sp", "pcomp", "stress")
+
+# the waveforms of one side at full-mode OCP1dB, over the last periods
+STRESS_PLOT_PERIODS = 3
 
 
 def load_plots():
     try:
         plots = importlib.import_module("ascstack.sim.plots")
     except ImportError as error:
-        raise SimError(f"the sp bench's plots need ascstack.sim.plots, which cannot be imported ({error})") from None
+        raise SimError(f"the plots need ascstack.sim.plots, which cannot be imported ({error})") from None
     missing = [name for name in PLOT_FUNCTIONS if not callable(getattr(plots, name, None))]
     if missing:
         raise SimError(f"ascstack.sim.plots has no {', '.join(missing)}")
     return plots
 
 
-def write_plots(plots, runs, out, typical):
-    """S-parameter PNGs of every corner's nominal run, the histogram of the S21 spread over the
-    mismatch samples, and the Touchstone files of the typical corner. Returns the files and a note."""
-    sp = [run for run in runs if run.bench == "sp"]
-    nominal = {run.corner: run.folder for run in sp if run.nominal}
-    spreads = [run.figures["s21_spread_db"] for run in sp if not run.nominal]
+def write_plots(plots, runs, out, typical, build="build"):
+    """PNGs of the nominal runs of each plotted bench, the histogram of the S21 spread over the
+    mismatch samples, the Touchstone files of the typical corner and the stress bench's peak tables.
+    Returns the files and the notes."""
     out = Path(out)
-    note = None
+    written, notes = [], []
+
+    def nominal(bench):
+        return {run.corner: run.folder for run in runs if run.bench == bench and run.nominal}
+
     try:
-        written = list(plots.plot_sparams(nominal, out / "plots", modes=PLOT_MODES))
-        if spreads:
-            written.append(plots.plot_spread_histogram(spreads, out / "plots" / "sp_s21_spread_mismatch.png"))
-        if typical is not None and typical.name in nominal:
-            written += list(plots.write_touchstone(nominal[typical.name], out / "touchstone", modes=PLOT_MODES))
-        else:
-            note = "the typical corner was not run, so no Touchstone files are written"
+        sp = nominal("sp")
+        if sp:
+            written += list(plots.plot_sparams(sp, out / "plots", modes=PLOT_MODES))
+            spreads = [run.figures["s21_spread_db"] for run in runs if run.bench == "sp" and not run.nominal]
+            if spreads:
+                written.append(plots.plot_spread_histogram(spreads, out / "plots" / "sp_s21_spread_mismatch.png"))
+            if typical is not None and typical.name in sp:
+                written += list(plots.write_touchstone(sp[typical.name], out / "touchstone", modes=PLOT_MODES))
+            else:
+                notes.append("the typical corner was not run, so no Touchstone files are written")
+
+        pcomp = nominal("pcomp")
+        if pcomp:
+            written += list(plots.plot_compression(pcomp, out / "plots", modes=PLOT_MODES))
+
+        stress = nominal("stress")
+        if stress:
+            import json
+            plan = json.loads((Path(build) / "benches" / BENCHES["stress"].plan).read_text())
+            period = 1 / plan["frequency"]
+            window = ((plan["periods"] - STRESS_PLOT_PERIODS) * period, plan["periods"] * period)
+            top = plan["top"]
+            nets = {"drain": plan["drains"][0], "mid node": plan["mids"][0]}
+            nets.update({f"CG{weight} gate": f"{top}.cg{weight}_p" for weight in plan["weights"]})
+            for corner, folder in stress.items():
+                written.append(plots.plot_stress_waveforms(folder, out / "plots" / f"stress_{corner}_full_p.png",
+                                                           corner, nets, "full", window))
+                table = out / f"stress_peaks_{corner}.csv"
+                shutil.copy(Path(folder) / "stress_peaks.csv", table)
+                written.append(table)
     except Exception as error:
         raise SimError(f"plots: {type(error).__name__}: {error}") from None
-    return written, note
+    return written, notes
