@@ -4,12 +4,12 @@ Design review
 
 This table carries the findings of the design review of the ascstack plan into the project.
 Each row gives the case that breaks the plan, how much it matters, what we changed (or why we
-changed nothing) and the test or run that holds it. Build steps 1 and 2 are built. Step 1 is the
-stacked cascode pair, and step 2 the guard rings and the weighted cell array, with our closed-ring
-rule (``make check-rings``) and the density comparison (``make density``) described in
-``doc/primitives.rst``. Step 3, the driver schematic with its bias network, match and first
-benches, is being built now. Most rows therefore name the later step whose test or bench will hold
-the finding.
+changed nothing) and the test or run that holds it. Build steps 1 to 5 are built: the stacked
+cascode pair, the guard rings and the weighted cell array, with our closed-ring rule (``make
+check-rings``) and the density comparison (``make density``) described in ``doc/primitives.rst``,
+the driver schematic with its bias network, match and first benches, the sp bench, and the MiM
+arrays, rppd ladders and RF straps. Of step 6 the compression and stress benches are built, and
+the large-signal study is not. Rows that name a later step are held once that step is built.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +31,9 @@ the finding.
        Gain and area were budgeted again at the longer gate.
      - The generator test ``tests/test_cascode.py::test_refuses_gate_under_rated_length``, in which
        the generator refuses an hv gate under 0.6 um (NMOS) or 0.5 um (PMOS), the rated lengths held
-       in ``src/ascstack/rules.py``. Later also the least drawn length printed by the stress bench,
-       build step 6 (pcomp and stress benches).
+       in ``src/ascstack/rules.py``, and the stress bench, which prints the least drawn length of
+       any hv device of the tile against its rated length and fails below it (0.5 um on the
+       enable inverters' PMOS, exactly their rated length), build step 6.
    * - DR-2
      - At the fast corner the CG drain-source voltage goes past 3.3 V.
      - ff, 3.6 V, -40 C, full mode, CS and CG both 300 um at 0.6 um, CG gate at 0.85 VDD and 100 ohm
@@ -42,8 +43,9 @@ the finding.
      - The CG levels are taken from a replica of the cascode instead of a fraction of VDD, and the
        CG is drawn wider than the CS (``--wcg``) to raise the mid node. A CG gate that partly follows
        the swing is kept in reserve.
-     - Not built yet: the stress bench at the fast corner in every mode and the ``stress_vds`` row,
-       build step 6 (pcomp and stress benches).
+     - The stress bench at every corner and mode and the ``stress_vds`` row, build step 6. On the
+       schematic the CG peak is 4.080 V at fast and 3.444 V at typ in full mode, so the row is
+       listed in ``signoff/pending`` until the large-signal study closes it.
    * - DR-3
      - A bias that tracks VDD and the rppd sheet resistance loses OCP1dB at slow and the span at fast.
      - A current set by (VDD - Vgs)/R falls to 0.785 of nominal at slow and rises to 1.26 at fast.
@@ -54,8 +56,9 @@ the finding.
      - high
      - A constant-gm reference with a single rppd resistor sets the current. Switched mirror legs
        give the mode currents, and no enable drives a bias resistor.
-     - Not built yet: pcomp at all three corners, build step 6 (pcomp and stress benches), with the
-       constant-gm reference of build step 3 (driver schematic, bias and match).
+     - pcomp at all three corners, build step 6, with the constant-gm reference of build step 3.
+       Full-mode OCP1dB is 14.22, 13.15 and 15.27 dBm at typ, slow and fast on the schematic, so
+       slow no longer runs out of current. The span of 2.19 to 2.32 dB is listed.
    * - DR-4
      - Parked CG devices still conduct, and no fixed fraction of VDD works as a park level.
      - With 100 um at 15 mA the low-mode mid node is at 0.63 V against a park level of 1.82 V, so the
@@ -68,8 +71,9 @@ the finding.
        signoff/drive.toml``, doc/drive.rst).
      - The own row ``parked_fraction`` of the ``op`` bench (the current of the parked
        cells over the mode current, at most 0.01 at every corner, on the schematic until the layout
-       exists), build step 3 (driver schematic, bias and match), and the parked-cell current printed
-       by the stress bench, build step 6 (pcomp and stress benches).
+       exists), build step 3 (driver schematic, bias and match), and the parked-cell current that
+       the stress bench prints at each mode's OCP1dB drive (at most 72 uA, at slow in low mode),
+       build step 6.
    * - DR-5
      - Switching CG units moves S21 through the Miller capacitance and the input match.
      - With a resonant input match tuned for one mode, going from 7 to 2 CG units adds about 23 % to
@@ -92,8 +96,9 @@ the finding.
      - high
      - The budget is written for 2 cores at 50 minutes. pcomp holds at most 12 levels of 14
        periods, stress stops at the first compressed level, and the halved-CG fault has one entry.
-     - Not built yet: a timed 2-core run of ``.ci/run`` (``taskset -c 0,1``) as each bench lands,
-       build steps 3 to 7 (driver schematic to driver sign-off).
+     - A timed 2-core run of ``.ci/run`` (``taskset -c 0,1``) as each bench lands, in
+       doc/budget.rst. The pcomp and stress benches are built and timed (build step 6), and the
+       layout steps are not built yet.
    * - DR-7
      - Conductors sized for full mode fail in low mode.
      - A low mode with fewer CG units can put 1.2 mA on a drain strip at 3.6 V and 85 C, while a
@@ -139,8 +144,9 @@ the finding.
      - low
      - None. A current that holds over corners moves fast toward the typical figure, and the row
        gates nothing.
-     - Not built yet: pcomp printing ``pae_full_pct`` at every corner, build step 6 (pcomp and
-       stress benches).
+     - pcomp prints ``pae_full_pct`` at every corner, build step 6. On the schematic it reads
+       15.84, 14.04 and 17.60 % at typ, slow and fast, so the cap of this estimate does not hold for
+       the present bias, and slow is the corner that misses.
    * - DR-12
      - No row holds the drain-bulk voltage.
      - The safe-operating-area levels of the model card give 1.6 V drain-bulk, less than the 3.3 V
@@ -149,7 +155,8 @@ the finding.
      - low
      - None to the rows. The stress bench prints the drain-bulk and source-bulk peaks for the
        datasheet.
-     - Not built yet: the stress bench output, build step 6 (pcomp and stress benches).
+     - The stress bench prints ``vdb_peak_v`` and ``vsb_peak_v`` (5.47 V and 1.70 V at most on
+       the schematic), build step 6.
 
 Second review
 =============
@@ -191,9 +198,10 @@ The cases below came from a second reading of the plan and the specification (is
    * - R2-3
      - The series R of the choke carries the DC current, so the drain rests below VDD and the stress
        rows read low. For example, a 10 nH choke at Q 15 has 10.3 ohm and drops 0.18 V at 18 mA.
-     - Not built yet. In the stress bench only, the feed of each choke is raised by its DC current
-       times its series R, so the drain rests at VDD. The prescribed model is kept.
-     - Pending row ``plan:drive:stress_choke_feed``
+     - Built. In the stress bench only, the feed of each choke and output shunt inductor is raised
+       by their DC current times their parallel series R, so the drain rests at VDD. The prescribed
+       model is kept everywhere else.
+     - The stress bench, which refuses a resting drain more than 10 mV from VDD, build step 6.
    * - R2-4
      - Enables that swing rail to rail at 3.6 V put 3.6 V across hv gates and across the off device
        of any inverter.
@@ -205,8 +213,9 @@ The cases below came from a second reading of the plan and the specification (is
        rail values held by ``tests/test_bias.py``, and the own row ``dc_terminal_max`` of the ``op``
        bench (the greatest DC voltage across any terminal pair of any hv device over the modes, at
        most 3.3 V, computed by ``python3 -m ascstack.sim.terminals``). Build step 3 (driver
-       schematic, bias and match). Later also the stress rows on every bias and switch device,
-       build step 6 (pcomp and stress benches).
+       schematic, bias and match). The stress rows hold every bias and switch device too, build
+       step 6. The switch logic sets the gate-source and gate-bulk peaks at 2.83 V on the
+       schematic.
    * - R2-5
      - Stepping the modes with ``alterparam``, with or without ``reset``, does not keep a mismatch
        sample from one mode to the next.
@@ -221,7 +230,9 @@ The cases below came from a second reading of the plan and the specification (is
      - The ``op`` bench and ``tests/test_drive.py``, build step 3. The draw under mismatch by
        ``tests/test_sp_bench.py``, which runs the sp bench under signoff's seeding and finds one CS
        finger's threshold shift equal over the modes and different between two seeds, build step 4
-       (sp bench).
+       (sp bench). The pcomp and stress benches step their modes the same way, and their post steps
+       read each mode's enables from its own waveforms and refuse a code that is not the mode's,
+       build step 6.
    * - R2-6
      - The series capacitors of the output match sit on the tile, but the tile has no port for their
        load side.
@@ -260,10 +271,11 @@ plan was fixed for all five.
        millivolts). In every mode that parks a cell the drain peak minus the park level must stay
        under 3.3 V. Where it cannot, the parked gate follows the drain at RF through a small
        capacitor to the mid node instead of a hard bypass to VSS.
-     - Not built yet: the ``op`` bench, which prints each parked gate's margin (3.3 V minus the
+     - The ``op`` bench, which prints each parked gate's estimated margin (3.3 V minus the
        expected drain peak of that mode and corner minus the park level), build step 3 (driver
-       schematic, bias and match), and ``stress_vgd`` in mid and low mode, build step 6 (pcomp and
-       stress benches).
+       schematic, bias and match), and ``stress_vgd`` in mid and low mode with the parked
+       gate-drain peak printed per mode, build step 6. That peak is 3.199 V at typ and 3.840 V at
+       fast in mid mode on the schematic, so the row stays listed.
    * - R3-2
      - The power-up bench passes with the start-up branch deleted.
      - A bare constant-gm loop (hv PMOS 10/2 um, hv NMOS 5/2 and 20/2 um, 20 kohm) started within
@@ -284,7 +296,9 @@ plan was fixed for all five.
      - medium
      - The bench first finds each mode's OCP1dB input power with the prescribed feed, then runs one
        transient at exactly that power with the raised feed.
-     - Not built yet: the stress bench, build step 6 (pcomp and stress benches).
+     - The stress bench, build step 6. Its post step recomputes each mode's OCP1dB drive from the
+       sweep's waveforms as pcomp does and refuses a transient whose drive differs by more than
+       0.05 dB (the schematic runs differ by at most 0.0006 dB).
    * - R3-4
      - The crossings missed the extremes of a constant-gm current.
      - The current goes as 1/(mobility x Cox x R^2). The kit's corners make the hv oxide 4 % thicker
@@ -304,4 +318,112 @@ plan was fixed for all five.
      - medium
      - The feed is set again from each mode's own operating point whenever the enables change. The
        bench prints each mode's resting drain voltage and fails if it is more than 10 mV from VDD.
-     - Not built yet: the stress bench, build step 6 (pcomp and stress benches).
+     - The stress bench, build step 6, whose feeds are set from each mode's own operating point in
+       two rounds. Every mode's drains rest within 1 uV of VDD on the schematic, and
+       ``tests/test_stress.py`` fails a drain 10.5 mV off.
+
+Review of the large-signal changes
+==================================
+
+A transient run of the first driver schematic, outside the project, showed the span near 2 dB and
+the CG drain-source peak near 4.0 V at fast, so the plan gained its Large signal section, the
+per-mode on level and more checks on the compression bench. Those changes were read against the
+rest of the plan and the specification, with DC sweeps of single hv devices under the kit's corner
+models. Seven cases came out, and the plan was fixed for all of them. The compression and stress
+benches (build step 6) now run on the schematic, and their figures are in doc/drive.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 30 7 24 25
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - No drain load alone meets fast stress and slow OCP1dB, and the on level does not lower the CG
+       peak at the OCP1dB drive.
+     - The knee fixes the current amplitude at OCP1dB (20.6 mA at fast, 80 ohm). Bringing the fast
+       CG peak from 3.98 V to 3.3 V needs at most 47 ohm, while 12 dBm at slow (13.4 dBm at 80 ohm)
+       needs at least 58 ohm. 0.26 V more on level at typ gave 1.3 dB more and the same 3.3 V peak,
+       and an on level that follows VDD loses about 1.5 dB at slow.
+     - high
+     - The on level does not follow VDD. The load line is paired with a higher on level or more
+       current at slow, and the gain is taken back from the input match. A CG bypass sized as a
+       divider, with gate-bulk held, is the stress lever.
+     - Not built yet: the large-signal study's first attempt, pcomp and stress at fast and slow over
+       drain loads of 47 to 58 ohm and the bypass value. The two benches it needs are built, and on
+       the present 80 ohm schematic they read 13.15 dBm at slow and a CG peak of 4.080 V at fast
+       (doc/drive.rst).
+   * - R4-2
+     - Ladder steps made as the constant-gm current times an rppd resistance do not track the mid
+       node.
+     - I x R goes as 1/(mobility x R), 1.7 times larger at slow than at fast and 2.57 times across
+       the crossings, so a 0.6 V step at typ is 0.44 V at fast and 0.74 V at slow. The low-mode mid
+       node at slow falls onto the CS knee (0.62 V) with no drive, and at ss, bcs, 3.6 V, 85 C to
+       0.47 V against a 0.69 V knee.
+     - high
+     - Each step is a resistor ratio times a voltage that tracks the CS knee, and the park level
+       moves with the parking mode's mid node.
+     - Not built yet: the per-mode on level of the large-signal study, with a bias-sizing test of
+       every tap and the park level at 3 corners and 4 crossings, and the sp bench at the two first
+       crossings printing the mid node minus the CS saturation voltage per mode. Pending row
+       ``plan:drive:on_level_per_mode``.
+   * - R4-3
+     - A lower low-mode on level drags the park level down, and the parked gate-drain voltage rises.
+     - fast, low mode, 80 ohm, span met (Vsw 1.04 V). The park may sit at most 0.45 V over a 0.77 V
+       mid node, so the parked gate-drain is 3.6 + 1.04 - 1.22 = 3.42 V. Follower capacitors on four
+       gates need about 790 um2 against a 300 um2 margin.
+     - medium
+     - The parked-gate edge is in the window. The load comes down to about 71 ohm or less, or the
+       parked gates follow the drain at RF, decided with the area budget.
+     - The stress bench in mid and low mode at every corner prints the parked gate-drain peak and
+       the parked cells' current (``<mode>_parked_vgd_peak_v``, ``<mode>_parked_ua``). On the
+       present schematic the peak is 3.840 V at fast in mid mode, under the ``stress_vgd`` row in
+       ``signoff/pending``. The choice between the lower load and follower capacitors is the
+       large-signal study's, with the area budget.
+   * - R4-4
+     - The halved-CG estimate assumed that the full-mode knee does not depend on CG width.
+     - Under the CS-knee mechanism, 7 to 5 CG units in full mode and 5 to 3 in low mode lower OCP1dB
+       by about 0.85 and 1.4 dB, so the span grows by about 0.5 dB and cannot catch the fault, while
+       the CG peak moves about 10 mV.
+     - medium
+     - The estimate is redone for both kinds of mode code. The entry names the row that the run
+       shows to move toward failing, and a miss is listed with the calculation. Codes are never
+       chosen for the fault.
+     - The ``halve_cg_largest`` entry in ``signoff/drive.toml`` (``tests/faults/halve_cg_largest.patch``)
+       against ``spec:stress_vds``, and the run of the faulty copy at three corners in doc/drive.rst,
+       which prints the change in span, full-mode OCP1dB and CG peak next to the estimate.
+   * - R4-5
+     - The pcomp checks could not catch a factor of 2 in output power.
+     - Compression is a ratio, and a single-ended clipping case misses a differential scale error.
+       Power taken as the square of V(LOADP) - V(LOADN) over 2 x 50 ohm reads 3 dB high and passes
+       both.
+     - medium
+     - A differential hand case with the bench's ports and 100 ohm load, available input power
+       included, the lowest-level gain against the sp bench's S21 within 0.3 dB per mode, and a
+       missing or swapped side that fails.
+     - Built. ``tests/test_pcomp.py`` runs a behavioural cubic through the bench's own template,
+       balun and 100 ohm load and holds gain, 1 dB input level and OCP1dB to the closed form
+       within 0.1 dB (it reads them within 0.025 dB), and refuses a missing side and two sides in
+       phase. ``tests/test_pcomp_bench.py`` holds the lowest-level gain of every mode to the sp
+       bench's S21 within 0.3 dB at typ, slow and fast.
+   * - R4-6
+     - The budget still said that stress steps in 2 dB.
+     - The stress bench now searches each mode's OCP1dB drive and runs one exact transient, and the
+       fault line also holds the EN4 LVS run and the start-up fault.
+     - low
+     - The sentence is corrected, and the whole run is timed again on 2 cores whenever a bench or
+       fault lands.
+     - Built. doc/budget.rst gives the two benches' time from ``taskset -c 0,1 signoff run
+       signoff/drive.toml`` and the whole clean-clone run of ``.ci/run`` under ``taskset -c 0,1``.
+   * - R4-7
+     - More low-mode current for the spread costs DC saving.
+     - 6 to 12 % more low-mode current takes the saving at fast from about 33 % to 25 to 29 %.
+     - low
+     - The trade is stated in the plan and the datasheet.
+     - pcomp prints ``dc_saving_pct`` at every corner (19.7 % to 20.8 % on the present schematic,
+       whose low mode draws 78 % of the full-mode current). The statement of the trade waits for the
+       large-signal study's codes and currents.

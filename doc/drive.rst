@@ -527,6 +527,317 @@ Cross-checks, all in ``tests/``:
   (design review DR-5), in ``test_input_capacitance.py``. The change from full
   to low is 0.5 %, so the input match does not detune between the modes.
 
+Compression
+-----------
+
+The ``pcomp`` bench drives the tile from a 100 ohm differential source
+through the ideal balun and the input match, with the chokes, the output
+shunt inductors and a 100 ohm differential load exactly as in the sp bench.
+The tone at 2.45 GHz steps through 12 levels of available power, from
+-24 dBm to +4 dBm, 1 dB apart around compression and coarser below it. Each
+level is held for 14 periods at 48 points per period, and the first 6 are
+dropped. One ``.tran`` runs per mode, and the modes are stepped with
+``alter`` on the enables, so a mismatch sample keeps its draw. Each mode's
+waveforms go to ``pcomp_<mode>.raw`` and the post step
+(``python3 -m ascstack.sim.pcomp``) takes the fundamental of the source and
+of the load by DFT over the last 8 periods of each level. It reads the
+enables of each file at t = 0 and refuses a file whose code is not the
+mode's.
+
+The gain is the output power over the available input power, and OCP1dB is
+the output power where it has fallen 1 dB below the lowest level's gain,
+interpolated between levels. PAE uses the available input power and the
+supply power averaged over the same periods, and the quiescent power is read
+at the operating point with no drive. The figures below come from
+``taskset -c 0,1 signoff run signoff/drive.toml`` on the schematic, and
+``ascstack sim drive --bench pcomp,stress --corners typ,slow,fast`` gave the
+same values.
+
+.. list-table:: Compression per mode, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - Gain (dB)
+     - OCP1dB (dBm)
+     - Input at OCP1dB (dBm)
+     - PAE (%)
+     - Quiescent (mW)
+   * - typ
+     - full
+     - 15.79
+     - 14.22
+     - -0.57
+     - 15.84
+     - 151.6
+   * - typ
+     - mid
+     - 14.93
+     - 13.02
+     - -0.91
+     - 13.48
+     - 134.1
+   * - typ
+     - low
+     - 14.27
+     - 11.90
+     - -1.37
+     - 11.49
+     - 120.9
+   * - slow
+     - full
+     - 14.07
+     - 13.15
+     - 0.08
+     - 14.04
+     - 133.2
+   * - slow
+     - mid
+     - 13.21
+     - 11.99
+     - -0.22
+     - 11.97
+     - 117.9
+   * - slow
+     - low
+     - 12.53
+     - 10.86
+     - -0.67
+     - 10.11
+     - 106.9
+   * - fast
+     - full
+     - 17.65
+     - 15.27
+     - -1.38
+     - 17.60
+     - 173.4
+   * - fast
+     - mid
+     - 16.77
+     - 14.07
+     - -1.70
+     - 15.05
+     - 153.1
+   * - fast
+     - low
+     - 16.13
+     - 13.08
+     - -2.05
+     - 13.28
+     - 137.4
+
+``ocp1db_full`` (at least 12 dBm) is met at every corner, with 13.15 dBm at
+slow. The span from full to low mode is 2.32, 2.29 and 2.19 dB at typ, slow
+and fast, about half of the 4 dB that ``ocp1db_span`` asks for. The stretch
+rows miss as well: PAE in full mode is 14.04 % at slow against 15 %, and the
+DC saving of low mode is 19.7 % to 20.8 % against 30 %. The large-signal study
+is where the load line, the codes, the currents and the on levels are chosen
+to close the span.
+
+The plot is ``build/sim/plots/pcomp_typ.png`` of that ``ascstack sim`` run,
+kept as ``doc/figures/drive_pcomp_typ.png``.
+
+.. image:: figures/drive_pcomp_typ.png
+   :alt: gain, PAE and supply power against output power per mode at typ
+
+The waveforms of the stress bench at each mode's OCP1dB drive show the CS
+knee setting compression at every corner. At the current peak the mid node
+falls to 0.58, 0.64 and 0.52 V (full mode at typ, slow and fast) while the CS
+gate rises to 1.60, 1.74 and 1.45 V. With the CS threshold at 0.64, 0.65 and
+0.61 V, and the saturation voltage that the operating point gives at about
+0.7 times the overdrive, the CS needs about 0.68, 0.77 and 0.59 V there, so
+it is in triode at the peak. The CG keeps at least 1.0 V across it against
+about 0.5 V that it needs, and the CS gate never falls below 0.84 V, well
+above its threshold, so neither the CG knee nor current cutoff is reached.
+This is why a narrower CG, which needs more gate-source voltage at the peak
+and so pulls the mid node down, compresses earlier (see the halved-CG fault
+below).
+
+Cross-checks of the compression figures, all in ``tests/``:
+
+- A behavioural cubic with the tile's ports, driven through the bench's own
+  template, balun and 100 ohm load, gives the closed-form gain 20 log(a1/2),
+  1 dB input level and OCP1dB within 0.025 dB in two modes
+  (``test_pcomp.py``). A factor of 2 in power would be 3 dB off.
+- The gain at the lowest level against the sp bench's S21 at 2.45 GHz, per
+  mode at typ, slow and fast, within 0.3 dB (``test_pcomp_bench.py``). The
+  two tables above and in S-parameters agree within 0.03 dB.
+- A transient at exactly the interpolated full-mode OCP1dB drive at typ reads
+  1 dB of compression within 0.2 dB, its supply power agrees with ngspice's
+  own average of the supply current within 0.5 %, and its output power with
+  the load's rms voltage within 0.2 dB (``test_pcomp_bench.py``).
+
+Peak terminal voltages
+----------------------
+
+The ``stress`` bench finds each mode's OCP1dB drive with the same stepped
+sweep and then runs one transient of 16 periods at exactly that drive, at
+96 points per period, and takes the peaks over the last 8. For this
+transient only, each choke and output shunt inductor is fed from VDD plus
+their DC current times their parallel series R, set again from each mode's
+own operating point, so that the drains rest at VDD. The post step
+(``python3 -m ascstack.sim.stress``) reads the hv devices and their nets
+from ngspice's own expanded listing of the deck, so the same bench serves an
+extracted netlist. It refuses a drain that rests more than 10 mV from VDD, a
+drive more than 0.05 dB from the sweep's OCP1dB, a device under its rated
+length and any listing line or net that it cannot read. It prints the peak
+of every terminal pair of the 269 hv devices and writes them per device and
+mode to ``stress_peaks.csv``.
+
+.. list-table:: Peak terminal voltages (V) at each mode's OCP1dB drive, schematic, same signoff run
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - Vgs
+     - Vgd
+     - Vgb
+     - Vds
+   * - typ
+     - full
+     - 2.349
+     - 2.628
+     - 2.827
+     - 3.444
+   * - typ
+     - mid
+     - 2.827
+     - 3.199
+     - 2.828
+     - 3.296
+   * - typ
+     - low
+     - 2.827
+     - 3.010
+     - 2.830
+     - 3.201
+   * - slow
+     - full
+     - 2.487
+     - 2.737
+     - 2.810
+     - 2.870
+   * - slow
+     - mid
+     - 2.813
+     - 2.813
+     - 2.814
+     - 2.814
+   * - slow
+     - low
+     - 2.813
+     - 2.815
+     - 2.815
+     - 2.815
+   * - fast
+     - full
+     - 2.639
+     - 3.132
+     - 2.738
+     - 4.080
+   * - fast
+     - mid
+     - 2.738
+     - 3.840
+     - 2.739
+     - 3.889
+   * - fast
+     - low
+     - 2.738
+     - 3.628
+     - 2.741
+     - 3.776
+
+The CG devices set every Vds peak (drain at OUTP, source at the mid node) and
+every Vgd peak above 3 V, where the parked cell's CG is the worst in mid and
+low mode. The gate-source and gate-bulk peaks of about 2.8 V come from the
+switch logic (the PMOS of the EN2 inverter, whose gate sees the divided
+enable against the internal rail, and the NMOS of the EN2 switch), and they
+hardly move with the drive. Where a mode's peaks all read about 2.81 V at slow, the switch
+logic sets them too. ``stress_vgs`` and ``stress_vgb`` are met at every
+corner. ``stress_vds`` misses at typ (3.444 V in full mode) and at fast
+(4.080 V), and ``stress_vgd`` misses at fast (3.840 V, the parked CG1 gate in
+mid mode). The drain-bulk peak, which holds no row, reaches 4.87, 4.32 and
+5.47 V, and the source-bulk peak 1.70 V at the internal rail. The least drawn
+length is 0.5 um, on the PMOS of the enable inverters, exactly their rated
+length.
+
+The parked cells carry 37.3 and 21.4 uA at typ (low and mid mode), 72.1 and
+32.1 uA at slow and 18.9 and 17.0 uA at fast, averaged over the drive's
+periods, against a CS current near 20 mA. The figure comes from the parked
+CG devices' own current vectors, which only the schematic has (see
+``signoff/pending``).
+
+The plot is ``build/sim/plots/stress_fast_full_p.png`` of the same
+``ascstack sim`` run, kept as ``doc/figures/drive_stress_fast.png``. The CG
+gates swing about 0.34 V in phase with the drain through their bypass, and
+the drain peak of 5.47 V against a mid node of 1.39 V at the same instant
+gives the 4.08 V of ``stress_vds``.
+
+.. image:: figures/drive_stress_fast.png
+   :alt: drain, mid node and CG gates of side P at fast, full mode, at OCP1dB
+
+``tests/test_stress.py`` holds the post step to a one-device deck whose six
+peaks are known in closed form, within 5 mV (it reads them within 0.2 mV),
+and ``tests/test_stress_bench.py`` holds the full-mode CG Vds peak at typ to
+the drain minus the mid node read from a pcomp run at the same drive, within
+10 mV once the feed drop of the pcomp bench is added back.
+
+The halved-CG fault
+-------------------
+
+The planted fault ``halve_cg_largest`` (``tests/faults/halve_cg_largest.patch``)
+draws every CG finger of the 4-unit cell at half its width, so full mode runs
+on 5 CG units' worth and low mode on 3. Each narrower CG needs more
+gate-source voltage at the current peak, which pulls the mid node onto the CS
+knee sooner. The fault is entered against ``stress_vds``, because the span
+grows under it. The pcomp rows below come from the faulty copy's netlist run by
+the pcomp bench at each corner (the copy built by ``make drive`` after
+``patch -p1``), and the CG peak from signoff's own fault run in
+``taskset -c 0,1 signoff run signoff/drive.toml``.
+
+.. list-table:: Change under the fault, faulty copy minus the schematic
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Plan's estimate
+   * - ``ocp1db_span_db``
+     - +0.84 (3.16)
+     - +0.76 (3.05)
+     - +0.76 (2.95)
+     - about +0.5
+   * - ``ocp1db_full_dbm``
+     - -0.57 (13.65)
+     - -0.74 (12.41)
+     - -0.32 (14.95)
+     - about -0.85
+   * - low-mode OCP1dB (dBm)
+     - -1.41 (10.49)
+     - -1.50 (9.36)
+     - -1.08 (12.00)
+     - about -1.4
+   * - full-mode CG ``vds_peak_v``
+     - +0.034 (3.478)
+     - +0.027 (2.897)
+     - +0.062 (4.142)
+     - about +0.010
+
+The span grows, as the plan expects, so it cannot catch the fault. The CG
+peak rises by 27 to 62 mV, three to six times the plan's n Vt ln(7/5). The
+estimate takes only the CG's gate-source shift at the current peak, but the
+Vds peak comes at the drain's crest, where the mid node follows the CG gate.
+With half the gate-drain capacitance the CG4 gate swings less through its
+bypass (its crest is 2.41 V against 2.53 V at fast), so the mid node's crest
+falls from 1.41 V to 1.30 V while the drain's falls only from 5.47 V to
+5.41 V. ``stress_vds`` already fails on the schematic at typ
+and fast, so signoff's faults check reports that the row can catch nothing,
+and the fault stands in ``signoff/pending`` under its own name until the row
+passes on the good design.
+
 Parked gates and the drain peak
 -------------------------------
 
@@ -569,9 +880,14 @@ to the CG's knee (mid node plus 0.3 V) where that is less.
      - 5.074
      - -0.475
 
-The margin is negative at typ and at fast in both parking modes.
-This is an estimate, not a measurement. The stress bench will measure the
-real gate-drain peak at each mode's OCP1dB drive, and the fix that the plan
-keeps for this case, a parked gate that follows the drain at RF through a
-small capacitor to the mid node, waits for that figure. Until then the
-negative margins are listed in ``signoff/pending``.
+The estimate is negative at typ and at fast in both parking modes. The
+stress bench measures the parked gate-drain peak at each mode's OCP1dB drive
+(``<mode>_parked_vgd_peak_v``): 3.199 and 3.010 V at typ (mid and low mode),
+2.609 and 2.451 V at slow, and 3.840 and 3.628 V at fast. At OCP1dB the
+drain peaks lower than the estimate takes (4.66 V against 4.87 V at typ in mid
+mode), and the parked gate rises about 0.07 V with it through its bypass, so
+the estimate was pessimistic at typ, where both modes hold 3.3 V. The misses
+at fast stand under
+``stress_vgd`` in ``signoff/pending``. The fix that the plan keeps for this
+case, a parked gate that follows the drain at RF through a small capacitor to
+the mid node, is weighed in the large-signal study.

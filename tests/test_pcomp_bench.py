@@ -4,13 +4,12 @@ supply current read by ngspice itself."""
 import json
 import math
 import re
-import shutil
-import subprocess
 
 import pytest
 
 from ascstack.block import drive as tile
-from ascstack.sim import pcomp, runner
+from ascstack.sim import pcomp
+from helpers import NEAR_COMPRESSION, bench_values, run_deck
 
 CORNERS = ("typ", "slow", "fast")
 
@@ -25,29 +24,6 @@ def tile_build(tmp_path_factory):
     tile.render(array, sized, build)
     tile.render_benches(array, sized, build)
     return build, array, sized
-
-
-def bench_values(array, sized):
-    return dict(weights=sorted(array.weights), order=sorted(array.weights, reverse=True),
-                codes=tile.codes(array, sized.modes), inductors=tile.inductors(sized), zip=zip)
-
-
-def run_deck(build, deck, corner, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    root = runner.kit_root("ihp-sg13g2")
-    corners = runner.read_corners()
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(root / runner.SPICEINIT, folder / ".spiceinit")
-    text = runner.compose(deck.read_text(), root, corners[corner], 0, build / "spice" / "bench_parts.spice",
-                          build / "spice" / "drive.spice")
-    (folder / "run.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
-                            env={"PATH": "/usr/bin:/bin:/usr/local/bin", "PDK_ROOT": str(root.parent),
-                                 "PDK": root.name, "HOME": str(folder)})
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    assert not re.search(r"^\s*error\b", result.stdout + result.stderr, re.M | re.I), result.stderr[-2000:]
-    return result.stdout
 
 
 def printed(log):
@@ -74,7 +50,7 @@ def test_exact_drive_at_ocp1db_reads_one_db_and_the_supply_current(tile_build, t
     build, array, sized = tile_build
     full = {"full": sized.modes["full"]}
     values = bench_values(array, sized)
-    tile.render_pcomp(array, sized, build, values, modes=full, name="pcomp_full")
+    tile.render_pcomp(array, sized, build, values, NEAR_COMPRESSION, modes=full, name="pcomp_full")
     # one mode has no span, which read_plan would refuse
     plan = json.loads((build / "benches" / "pcomp_full.json").read_text())
     run_deck(build, build / "benches" / "pcomp_full.sp", "typ", tmp_path / "sweep")

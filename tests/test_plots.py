@@ -277,3 +277,238 @@ def test_copy_of_unequal_grids_or_bad_prefix_fails(tmp_path):
         plots.write_touchstone(folder, tmp_path / "touchstone")
     with pytest.raises(SparamError, match="prefix"):
         plots.write_touchstone(folder, tmp_path / "touchstone", prefix="../drive")
+
+
+# Compression levels
+
+LEVEL_HEADER = "mode,level_dbm,pin_dbm,pout_dbm,gain_db,pdc_mw,pae_pct"
+
+# level, pin, pout, gain, pdc, pae of each mode, the modes apart in every column
+LEVELS = {
+    "low": [(-30, -30.2, -18.1, 12.1, 55.0, 0.03), (-6, -6.1, 4.9, 11.0, 58.5, 4.7), (0, -0.1, 9.0, 9.1, 63.0, 11.9)],
+    "full": [(-30, -30.1, -16.0, 14.1, 74.0, 0.05), (-6, -6.0, 7.6, 13.6, 76.0, 6.8), (0, 0.0, 12.2, 12.2, 81.5, 19.6)],
+}
+
+
+def write_levels(folder, rows=None, header=LEVEL_HEADER):
+    if rows is None:
+        rows = [(mode, *level) for mode, levels in LEVELS.items() for level in levels]
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [header, *(",".join(map(str, row)) for row in rows)]
+    # the post step writes through csv.writer, which ends each row with CR LF
+    path = folder / "pcomp_levels.csv"
+    path.write_text("".join(f"{line}\r\n" for line in lines), newline="")
+    return path
+
+
+def columns_of(mode):
+    names = ("level_dbm", "pin_dbm", "pout_dbm", "gain_db", "pdc_mw", "pae_pct")
+    return {name: np.array([level[index] for level in LEVELS[mode]]) for index, name in enumerate(names)}
+
+
+def test_levels_come_back_per_mode_in_file_order(tmp_path):
+    write_levels(tmp_path)
+    levels = plots.read_levels(tmp_path)
+    assert list(levels) == ["low", "full"]
+    for mode in ("low", "full"):
+        expected = columns_of(mode)
+        assert list(levels[mode]) == list(expected)
+        for name, values in expected.items():
+            assert np.array_equal(levels[mode][name], values)
+
+
+def test_interleaved_rows_keep_their_order_within_a_mode(tmp_path):
+    rows = [("full", *LEVELS["full"][0]), ("low", *LEVELS["low"][0]), ("full", *LEVELS["full"][1]),
+            ("low", *LEVELS["low"][1])]
+    write_levels(tmp_path, rows)
+    levels = plots.read_levels(tmp_path)
+    assert list(levels) == ["full", "low"]
+    assert np.array_equal(levels["full"]["pout_dbm"], columns_of("full")["pout_dbm"][:2])
+    assert np.array_equal(levels["low"]["pout_dbm"], columns_of("low")["pout_dbm"][:2])
+
+
+@pytest.mark.parametrize("modes", [("full", "low"), ("low", "full"), ("full",)])
+def test_asked_modes_come_back_in_the_asked_order(tmp_path, modes):
+    write_levels(tmp_path)
+    levels = plots.read_levels(tmp_path, modes)
+    assert list(levels) == list(modes)
+    for mode in modes:
+        assert np.array_equal(levels[mode]["gain_db"], columns_of(mode)["gain_db"])
+
+
+GOOD_ROW = "low,-30,-30.2,-18.1,12.1,55.0,0.03"
+
+
+@pytest.mark.parametrize("text, modes, message", [
+    (None, None, "is missing"),
+    ("", None, "header is not"),
+    ("mode,level_dbm,pin_dbm,pout_dbm,gain_db,pdc_mw\r\n" + GOOD_ROW[:-5] + "\r\n", None, "header is not"),
+    ("mode, level_dbm, pin_dbm, pout_dbm, gain_db, pdc_mw, pae_pct\r\n" + GOOD_ROW + "\r\n", None, "header is not"),
+    (LEVEL_HEADER + "\r\n" + GOOD_ROW + "\r\nlow,-6,-6.1,4.9,11.0,58.5\r\n", None, ":3: 6 fields, 7 expected"),
+    (LEVEL_HEADER + "\r\n" + GOOD_ROW + ",1\r\n", None, ":2: 8 fields, 7 expected"),
+    (LEVEL_HEADER + "\r\nlow,-30,-30.2,-18.1,l2.1,55.0,0.03\r\n", None, ":2: a value is not a number"),
+    (LEVEL_HEADER + "\r\nlow,-30,-30.2,,12.1,55.0,0.03\r\n", None, ":2: a value is not a number"),
+    (LEVEL_HEADER + "\r\n", None, "holds no level"),
+    (LEVEL_HEADER + "\r\n" + GOOD_ROW + "\r\n", ("full", "low"), "holds no level of mode full"),
+])
+def test_missing_or_garbled_levels_fail_naming_the_file(tmp_path, text, modes, message):
+    path = tmp_path / "pcomp_levels.csv"
+    if text is not None:
+        path.write_text(text, newline="")
+    with pytest.raises(plots.PlotError, match=message) as raised:
+        plots.read_levels(tmp_path, modes)
+    assert str(path) in str(raised.value)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_level_that_is_not_finite_fails(tmp_path, value):
+    write_levels(tmp_path, [("low", -30, -30.2, -18.1, 12.1, 55.0, value)])
+    with pytest.raises(plots.PlotError, match=":2:"):
+        plots.read_levels(tmp_path)
+
+
+# Compression plots
+
+@pytest.fixture
+def level_corners(tmp_path):
+    write_levels(tmp_path / "typ")
+    slow = [(mode, level, pin, pout - 1, gain - 1, pdc, pae / 2)
+            for mode, levels in LEVELS.items() for level, pin, pout, gain, pdc, pae in levels]
+    write_levels(tmp_path / "slow", slow)
+    return {"typ": tmp_path / "typ", "slow": tmp_path / "slow"}
+
+
+def test_one_compression_png_per_corner(level_corners, tmp_path):
+    out = tmp_path / "plots"
+    written = plots.plot_compression(level_corners, out, modes=("full", "low"))
+    assert written == [out / "pcomp_typ.png", out / "pcomp_slow.png"]
+    assert sorted(path.name for path in out.iterdir()) == ["pcomp_slow.png", "pcomp_typ.png"]
+    for path in written:
+        assert path.read_bytes()[:8] == PNG
+
+
+@pytest.mark.parametrize("modes", [("full", "low"), ("low", "full")])
+def test_compression_panels_hold_each_modes_levels(level_corners, tmp_path, saved, modes):
+    plots.plot_compression(level_corners, tmp_path / "plots", modes=modes)
+    for corner, folder in level_corners.items():
+        levels = plots.read_levels(folder, modes)
+        figure = saved[f"pcomp_{corner}.png"]
+        assert len(figure.axes) == 3
+        for axes, column in zip(figure.axes, ("gain_db", "pae_pct", "pdc_mw")):
+            assert [line.get_label() for line in axes.lines] == list(modes)
+            for line, mode in zip(axes.lines, modes):
+                expected = np.column_stack([levels[mode]["pout_dbm"], levels[mode][column]])
+                assert np.array_equal(line.get_xydata(), expected)
+        assert corner in figure.axes[0].get_title()
+
+
+def test_compression_figure_draws_the_levels_given(tmp_path):
+    write_levels(tmp_path)
+    levels = plots.read_levels(tmp_path)
+    gain, pae, supply = plots.compression_figure("typ", levels).axes
+    assert np.array_equal(gain.lines[1].get_xydata(), np.column_stack([columns_of("full")["pout_dbm"],
+                                                                       columns_of("full")["gain_db"]]))
+    assert np.array_equal(pae.lines[0].get_ydata(), columns_of("low")["pae_pct"])
+    assert np.array_equal(supply.lines[0].get_ydata(), columns_of("low")["pdc_mw"])
+
+
+@pytest.mark.parametrize("corner", ["../typ", "typ/slow", "", " typ"])
+def test_compression_corner_that_cannot_name_a_file_is_refused(level_corners, tmp_path, corner):
+    with pytest.raises(plots.PlotError, match="cannot name a file"):
+        plots.plot_compression({corner: level_corners["typ"]}, tmp_path / "plots")
+    assert not (tmp_path / "plots").exists()
+
+
+def test_compression_of_a_bad_corner_writes_nothing(level_corners, tmp_path):
+    (level_corners["slow"] / "pcomp_levels.csv").unlink()
+    with pytest.raises(plots.PlotError, match=str(level_corners["slow"] / "pcomp_levels.csv")):
+        plots.plot_compression(level_corners, tmp_path / "plots")
+    with pytest.raises(plots.PlotError, match="no run folders"):
+        plots.plot_compression({}, tmp_path / "plots")
+    assert not (tmp_path / "plots").exists()
+
+
+# Stress waveforms
+
+PERIOD = 1 / 2.45e9
+STRESS_POINTS = 8
+STRESS_NETS = {"drain": "outp", "mid node": "xdut.mid_p", "CG4 gate": "xdut.cg4_p"}
+
+
+def write_stress_raw(path, periods=4, nets=("outp", "xdut.mid_p", "xdut.cg4_p")):
+    """A transient in ngspice's ASCII layout: each net a tone around its own level."""
+    time = np.arange(periods * STRESS_POINTS + 1) * PERIOD / STRESS_POINTS
+    vectors = {"time": time}
+    for index, net in enumerate(nets):
+        vectors[f"v({net})"] = 3.3 - index + (0.5 + index) * np.sin(2 * np.pi * time / PERIOD)
+    names = list(vectors)
+    lines = ["Title: stress plot test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {time.size}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(time.size):
+        lines.append(f" {point}\t{time[point]:.16e}")
+        lines += [f"\t{vectors[name][point]:.16e}" for name in names[1:]]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return vectors
+
+
+def test_stress_waveforms_are_the_raw_nets(tmp_path, saved):
+    vectors = write_stress_raw(tmp_path / "typ" / "stress_full.raw")
+    path = plots.plot_stress_waveforms(tmp_path / "typ", tmp_path / "plots" / "stress_typ_full_p.png", "typ",
+                                       STRESS_NETS)
+    assert path == tmp_path / "plots" / "stress_typ_full_p.png"
+    assert path.read_bytes()[:8] == PNG
+    axes = saved["stress_typ_full_p.png"].axes[0]
+    assert [line.get_label() for line in axes.lines] == [f"{label} ({net})" for label, net in STRESS_NETS.items()]
+    for line, net in zip(axes.lines, STRESS_NETS.values()):
+        assert np.allclose(line.get_xdata(), vectors["time"] * 1e9, rtol=1e-15, atol=0)
+        assert np.array_equal(line.get_ydata(), vectors[f"v({net})"])
+    assert "typ" in axes.get_title()
+
+
+def test_stress_mode_picks_its_own_file(tmp_path, saved):
+    write_stress_raw(tmp_path / "stress_full.raw")
+    low = write_stress_raw(tmp_path / "stress_low.raw", periods=2)
+    plots.plot_stress_waveforms(tmp_path, tmp_path / "low.png", "typ", {"drain": "outp"}, mode="low")
+    assert len(saved["low.png"].axes[0].lines[0].get_xdata()) == low["time"].size
+
+
+@pytest.mark.parametrize("first, last", [(8, 24), (0, 32), (30, 32)])
+def test_stress_window_keeps_the_samples_inside_it(tmp_path, saved, first, last):
+    time = write_stress_raw(tmp_path / "stress_full.raw")["time"]
+    plots.plot_stress_waveforms(tmp_path, tmp_path / "on.png", "typ", STRESS_NETS, window=(time[first], time[last]))
+    assert np.array_equal(saved["on.png"].axes[0].lines[0].get_xdata(), time[first:last + 1] * 1e9)
+
+    # a window just inside either sample leaves both out
+    window = (np.nextafter(time[first], np.inf), np.nextafter(time[last], -np.inf))
+    plots.plot_stress_waveforms(tmp_path, tmp_path / "in.png", "typ", STRESS_NETS, window=window)
+    assert np.array_equal(saved["in.png"].axes[0].lines[0].get_xdata(), time[first + 1:last] * 1e9)
+
+
+def test_stress_window_past_the_transient_fails(tmp_path):
+    time = write_stress_raw(tmp_path / "stress_full.raw")["time"]
+    with pytest.raises(plots.PlotError, match="window"):
+        plots.plot_stress_waveforms(tmp_path, tmp_path / "late.png", "typ", STRESS_NETS,
+                                    window=(time[-1] + PERIOD, time[-1] + 2 * PERIOD))
+
+
+def test_stress_net_missing_from_the_raw_fails(tmp_path):
+    raw = tmp_path / "stress_full.raw"
+    write_stress_raw(raw, nets=("outp", "xdut.mid_p"))
+    with pytest.raises(plots.PlotError, match=r"no vector v\(xdut\.cg4_p\)") as raised:
+        plots.plot_stress_waveforms(tmp_path, tmp_path / "plots" / "stress.png", "typ", STRESS_NETS)
+    assert str(raw) in str(raised.value)
+    assert not (tmp_path / "plots").exists()
+
+
+def test_stress_raw_missing_or_cut_short_fails(tmp_path):
+    raw = tmp_path / "stress_full.raw"
+    with pytest.raises(plots.PlotError, match=f"{raw} is missing"):
+        plots.plot_stress_waveforms(tmp_path, tmp_path / "plots" / "stress.png", "typ", STRESS_NETS)
+    write_stress_raw(raw)
+    raw.write_text("\n".join(raw.read_text().splitlines()[:-3]) + "\n")
+    with pytest.raises(plots.PlotError, match=f"{raw}: holds 32 of the 33 points"):
+        plots.plot_stress_waveforms(tmp_path, tmp_path / "plots" / "stress.png", "typ", STRESS_NETS)
+    assert not (tmp_path / "plots").exists()

@@ -1,5 +1,6 @@
 import csv
 import dataclasses
+import json
 import os
 import re
 import shutil
@@ -515,6 +516,14 @@ class Recorder:
         self.calls.append(("touchstone", Path(folder), Path(out_dir)))
         return [Path(out_dir) / "drive_typ_full.s2p"]
 
+    def plot_compression(self, folders_by_corner, out_dir, modes=None):
+        self.calls.append(("compression", dict(folders_by_corner), Path(out_dir), modes))
+        return [Path(out_dir) / f"pcomp_{corner}.png" for corner in folders_by_corner]
+
+    def plot_stress_waveforms(self, folder, path, corner, nets, mode="full", window=None):
+        self.calls.append(("stress", Path(folder), Path(path), corner, dict(nets), mode, window))
+        return Path(path)
+
 
 def sp_runs():
     made = [runner.Run("sp", corner, 0, Path(f"runs/sp/{corner}"), {"s21_spread_db": 1.5}) for corner in ("typ", "slow")]
@@ -567,3 +576,129 @@ def test_sp_runs_write_plots_and_touchstone(tmp_path):
     rows = {(row["figure"], row["corner"], row["runs"]): row for row in results(out)}
     assert rows[("s21_spread_db", "typ", "mismatch 1-2")]["count"] == "2"
     assert float(rows[("s21_min_db", "slow", "nominal")]["least"]) < float(rows[("s21_min_db", "typ", "nominal")]["least"])
+
+
+# Compression and stress plots
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    build = tmp_path_factory.mktemp("sim_plots") / "build"
+    result = CliRunner().invoke(main, ["block", "drive", "--build", str(build)])
+    assert result.exit_code == 0, result.output
+    return build
+
+
+def test_compression_plots_get_the_nominal_folders(tmp_path):
+    made = [runner.Run("pcomp", corner, 0, Path(f"runs/pcomp/{corner}"), {}) for corner in ("typ", "slow")]
+    made += [runner.Run("pcomp", "typ", 1, Path("runs/pcomp/typ_sample_1"), {}),
+             runner.Run("op", "fast", 0, Path("runs/op/fast"), {})]
+    recorder = Recorder()
+    files, notes = runner.write_plots(recorder, made, tmp_path, None)
+    assert recorder.calls == [("compression", {"typ": Path("runs/pcomp/typ"), "slow": Path("runs/pcomp/slow")},
+                               tmp_path / "plots", ("full", "mid", "low"))]
+    assert files == [tmp_path / "plots" / "pcomp_typ.png", tmp_path / "plots" / "pcomp_slow.png"]
+    assert notes == []
+
+
+def stress_runs(tmp_path, corners=("typ", "slow"), tables=("typ", "slow")):
+    made = []
+    for corner in corners:
+        folder = tmp_path / "runs" / "stress" / corner
+        folder.mkdir(parents=True)
+        if corner in tables:
+            (folder / "stress_peaks.csv").write_text(f"device,mode,vgs_peak_v\nxcs1,full,{len(made) + 2.5}\n")
+        made.append(runner.Run("stress", corner, 0, folder, {}))
+    sample = tmp_path / "runs" / "stress" / "typ_sample_1"
+    sample.mkdir(parents=True)
+    # the command has written results.csv to out by the time it plots
+    (tmp_path / "out").mkdir()
+    return made + [runner.Run("stress", "typ", 1, sample, {})]
+
+
+def test_stress_plots_take_the_nets_and_window_of_the_plan(tmp_path, built):
+    plan = json.loads((built / "benches" / "drive_stress.json").read_text())
+    period = 1 / plan["frequency"]
+    out = tmp_path / "out"
+    recorder = Recorder()
+    made = stress_runs(tmp_path)
+    files, _ = runner.write_plots(recorder, made, out, None, built)
+
+    nets = {"drain": "outp", "mid node": "xdut.mid_p", "CG4 gate": "xdut.cg4_p", "CG2 gate": "xdut.cg2_p",
+            "CG1 gate": "xdut.cg1_p"}
+    window = pytest.approx(((plan["periods"] - 3) * period, plan["periods"] * period), rel=1e-12)
+    assert recorder.calls == [
+        ("stress", made[0].folder, out / "plots" / "stress_typ_full_p.png", "typ", nets, "full", window),
+        ("stress", made[1].folder, out / "plots" / "stress_slow_full_p.png", "slow", nets, "full", window)]
+    assert files == [out / "plots" / "stress_typ_full_p.png", out / "stress_peaks_typ.csv",
+                     out / "plots" / "stress_slow_full_p.png", out / "stress_peaks_slow.csv"]
+    for run in made[:2]:
+        assert (out / f"stress_peaks_{run.corner}.csv").read_text() == (run.folder / "stress_peaks.csv").read_text()
+    assert sorted(path.name for path in out.glob("stress_peaks_*")) == ["stress_peaks_slow.csv", "stress_peaks_typ.csv"]
+
+
+def test_stress_run_without_its_peak_table_fails(tmp_path, built):
+    made = stress_runs(tmp_path, tables=("typ",))
+    with pytest.raises(runner.SimError, match=r"^plots: .*slow/stress_peaks\.csv"):
+        runner.write_plots(Recorder(), made, tmp_path / "out", None, built)
+
+
+def test_stress_plots_without_the_plan_fail(tmp_path):
+    with pytest.raises(runner.SimError, match=r"^plots: .*drive_stress\.json"):
+        runner.write_plots(Recorder(), stress_runs(tmp_path), tmp_path / "out", None, tmp_path / "nobuild")
+
+
+def test_stress_run_without_its_peak_table_leaves_no_table(tmp_path, built):
+    made = stress_runs(tmp_path, tables=("typ",))
+    with pytest.raises(runner.SimError):
+        runner.write_plots(Recorder(), made, tmp_path / "out", None, built)
+    assert not (tmp_path / "out" / "stress_peaks_typ.csv").exists()
+
+
+def test_plan_clears_the_peak_tables_of_an_earlier_command(tmp_path, built):
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "stress_peaks_slow.csv").write_text("device,mode,vgs_peak_v\nxcs1,full,2.5\n")
+    corners = runner.read_corners(LIMITS)
+    runner.plan([runner.BENCHES["stress"]], [corners["typ"]], 0, corners["typ"], built, out,
+                built / "spice" / "drive.spice", KIT_ROOT, ["low", "mid", "full"])
+    assert not (out / "stress_peaks_slow.csv").exists()
+
+
+# Post steps
+
+def test_op_post_step_is_the_terminals_command(tmp_path):
+    folder, netlist = tmp_path / "runs" / "op" / "typ", tmp_path / "drive.spice"
+    command = runner.post_command(runner.BENCHES["op"], folder, tmp_path / "build", netlist, ["low", "mid", "full"])
+    assert command == (sys.executable, "-m", "ascstack.sim.terminals", "--top", "Xdut", "--modes", "low,mid,full",
+                       "--dir", str(folder), "--deck", "run.sp", "--cells", str(netlist))
+
+
+@pytest.mark.parametrize("bench, module, plan", [("pcomp", "ascstack.sim.pcomp", "drive_pcomp.json"),
+                                                 ("stress", "ascstack.sim.stress", "drive_stress.json")])
+def test_post_step_reads_its_plan(tmp_path, built, bench, module, plan):
+    folder = tmp_path / "runs" / bench / "slow"
+    command = runner.post_command(runner.BENCHES[bench], folder, built, tmp_path / "drive.spice", ["low", "full"])
+    assert command == (sys.executable, "-m", module, "--plan", str(built / "benches" / plan), "--dir", str(folder))
+    assert (built / "benches" / plan).is_file()
+
+
+@pytest.mark.parametrize("bench", ["sp", "power_up", "admittance"])
+def test_bench_without_a_post_step_has_no_command(tmp_path, bench):
+    assert runner.post_command(runner.BENCHES[bench], tmp_path, tmp_path, tmp_path / "drive.spice", ["full"]) == ()
+
+
+def test_pcomp_deck_prints_nothing_and_its_post_step_does(built):
+    deck = (built / "benches" / "drive_pcomp.sp").read_text()
+    bench = runner.BENCHES["pcomp"]
+    assert runner.deck_figures(deck) == []
+    assert runner.required_figures(bench, deck, False) == []
+    assert runner.required_figures(bench, deck, True) == []
+    with pytest.raises(runner.SimError, match="bench pcomp prints no figure"):
+        runner.required_figures(dataclasses.replace(bench, post_figures=()), deck, False)
+
+
+def test_stress_deck_must_echo_each_modes_drive_target(built):
+    deck = (built / "benches" / "drive_stress.sp").read_text()
+    expected = [f"{mode}_drive_target_dbm" for mode in ("low", "mid", "full")]
+    assert runner.required_figures(runner.BENCHES["stress"], deck, False) == expected
+    assert runner.required_figures(runner.BENCHES["stress"], deck, True) == expected

@@ -375,15 +375,17 @@ def sim_drive(bench_names, corners, mc, jobs, extracted, kit, build, out):
     rows = runner.summarise(runs, [bench.name for bench in benches], [corner.name for corner in chosen])
     for line in runner.table_lines(rows):
         click.echo(line)
-    written = [runner.write_csv(rows, out / "results.csv"), runner.write_run_figures(runs, out / "runs.csv")]
+    # plots first, so that a failed plot leaves no results table
+    written = []
     if plots is not None:
         try:
-            files, notes = runner.write_plots(plots, runs, out, typical if typical in chosen else None, build)
+            written, notes = runner.write_plots(plots, runs, out, typical if typical in chosen else None, build)
         except runner.SimError as error:
             _fail(str(error))
-        written += files
         for note in notes:
             click.echo(f"sim: {note}", err=True)
+    written = [runner.write_csv(rows, out / "results.csv"), runner.write_run_figures(runs, out / "runs.csv"),
+               *written]
     click.echo(f"sim: {' '.join(_shown(path) for path in written)}", err=True)
 
 

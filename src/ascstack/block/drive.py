@@ -161,22 +161,24 @@ def feed_ohms(parts):
     return choke * shunt / (choke + shunt)
 
 
-def render_stress(array, bias, build, values, plan=None):
-    sweep = pcomp_plan(array, bias.modes, plan)
+def render_stress(array, bias, build, values, plan=None, modes=None, name="drive_stress"):
+    """The stress deck and its record; modes and name give a shorter copy for the cross-checks."""
+    modes = bias.modes if modes is None else modes
+    sweep = pcomp_plan(array, modes, plan)
     period = 1 / sweep["frequency"]
-    probes = parked_probes(array, bias.modes)
+    probes = parked_probes(array, modes)
     record = dict(STRESS, frequency=sweep["frequency"], modes=sweep["modes"], weights=sweep["weights"],
                   top="xdut", supply="vdd", drains=["outp", "outn"], mids=["xdut.mid_p", "xdut.mid_n"],
-                  parked_gates=parked_gates(array, bias.modes), parked_probes=probes,
+                  parked_gates=parked_gates(array, modes), parked_probes=probes,
                   hv_models={model: dict(device=device, rated_length_um=RATED_LENGTH[device])
                              for model, device in HV_MODELS.items()},
                   sweep=sweep)
     folder = Path(build) / "benches"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "drive_stress.json").write_text(json.dumps(record, indent=2) + "\n")
+    (folder / f"{name}.json").write_text(json.dumps(record, indent=2) + "\n")
     every_probe = sorted({probe for mode in probes.values() for probe in mode})
     return netlist.render(
-        "bench_stress.sp.j2", folder / "drive_stress.sp", **values, plan=sweep,
+        "bench_stress.sp.j2", folder / f"{name}.sp", **{**values, "codes": sweep["modes"]}, plan=sweep,
         staircase=staircase(sweep), omega=f"{2 * math.pi * sweep['frequency']:.10e}",
         step=f"{period / sweep['points_per_period']:.4e}",
         sweep_stop=f"{len(sweep['levels_dbm']) * sweep['periods'] * period:.6e}",

@@ -249,6 +249,8 @@ def read_levels(folder, modes=None):
             values = [float(field) for field in fields[1:]]
         except ValueError:
             raise PlotError(f"{path}:{number}: a value is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise PlotError(f"{path}:{number}: a value is not finite")
         found.setdefault(fields[0], []).append(values)
     if not found:
         raise PlotError(f"{path} holds no level")
@@ -308,6 +310,9 @@ def plot_stress_waveforms(folder, path, corner, nets, mode="full", window=None):
     except rawfile.RawError as error:
         raise PlotError(str(error)) from None
     shown = np.ones(time.size, bool) if window is None else (time >= window[0]) & (time <= window[1])
+    if not shown.any():
+        raise PlotError(f"{Path(folder) / f'stress_{mode}.raw'}: no sample inside the window "
+                        f"{window[0]:g} to {window[1]:g} s")
 
     figure = Figure(figsize=(9, 5), layout="constrained")
     FigureCanvasAgg(figure)

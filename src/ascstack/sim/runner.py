@@ -317,6 +317,8 @@ def plan(benches, corners, samples, typical, build, out, netlist, root, modes, e
     for name in ("plots", "touchstone"):
         if (out / name).exists():
             shutil.rmtree(out / name)
+    for table in out.glob("stress_peaks_*.csv"):
+        table.unlink()
 
     tasks = []
     for bench in benches:
@@ -564,6 +566,9 @@ def write_plots(plots, runs, out, typical, build="build"):
             top = plan["top"]
             nets = {"drain": plan["drains"][0], "mid node": plan["mids"][0]}
             nets.update({f"CG{weight} gate": f"{top}.cg{weight}_p" for weight in plan["weights"]})
+            for folder in stress.values():
+                if not (Path(folder) / "stress_peaks.csv").is_file():
+                    raise SimError(f"{Path(folder) / 'stress_peaks.csv'} is missing")
             for corner, folder in stress.items():
                 written.append(plots.plot_stress_waveforms(folder, out / "plots" / f"stress_{corner}_full_p.png",
                                                            corner, nets, "full", window))

@@ -109,8 +109,8 @@ as zero. Each deck holds the bench's title line, the corner's sections of
 `cornerMOShv.lib`, `cornerMOSlv.lib`, `cornerRES.lib` and `cornerCAP.lib`,
 `.temp`, `.param vdd=`, the bench parts and the netlist (the schematic, or the
 file given with `--extracted`), and then the bench body. The kit's `.spiceinit`
-is copied into every folder. The op bench's terminal-voltage script runs in its
-folder after ngspice.
+is copied into every folder. The post steps of the op, pcomp and stress
+benches run in each folder after ngspice, as signoff runs them.
 
 The table printed at the end is also written to `build/sim/results.csv`. A
 corner's nominal run has a row of its own and the samples have another, since
@@ -137,6 +137,13 @@ which made 43 runs in 53 s on two cores:
     sp     mu_min         fast    nominal            1   1.00019   1.00019   1.00019
 
 The whole table has every figure that the bench prints, per mode as well.
+The pcomp bench adds `plots/pcomp_<corner>.png` (gain, PAE and supply power
+against output power per mode), and the stress bench adds
+`plots/stress_<corner>_full_p.png` (drain, mid node and CG gates of side P at
+full-mode OCP1dB) and `stress_peaks_<corner>.csv`, the peak of every terminal
+pair of every hv device per mode. `taskset -c 4,5 .venv/bin/ascstack sim drive
+--bench pcomp,stress --corners typ,slow,fast --jobs 2` made those 6 runs in
+6.8 minutes.
 The plot of the typical corner from that run is kept as
 `doc/figures/drive_sp_typ.png` (S21, S11 and S22 per mode above, mu below,
 with 2.45 GHz marked):
@@ -153,7 +160,7 @@ cluster is not built.
 
 | Option | Meaning | Default |
 |---|---|---|
-| `--bench` | benches, out of op, power_up, sp and admittance (pcomp and stress are refused until they are built) | required |
+| `--bench` | benches, out of op, power_up, sp, admittance, pcomp and stress | required |
 | `--corners` | corners of `signoff/drive.limits.toml` | every corner there |
 | `--mc` | mismatch samples at the typical corner, at least 1 | none |
 | `--jobs` | ngspice runs at a time, at least 1 | the cores that the process may use |
