@@ -20,7 +20,9 @@ Per-step times are read from the tools' own timings in that log.
      - about 0.9 (the rest of the run)
    * - unit tests
      - 3
-     - 1.7 (621 tests, ``taskset -c 0,1 make test``, 99 s, of which ``tests/test_sim.py`` is about 50 s)
+     - 3.4 (1018 tests, ``taskset -c 0,1 .venv/bin/python -m pytest``, 203 s, of which the
+       tile runs of ``tests/test_pcomp_bench.py`` and ``tests/test_stress_bench.py`` take about
+       125 s and ``tests/test_sim.py`` about 60 s)
    * - ``signoff run`` of the primitives, with its faults
      - 6
      - about 0.7 (faults 21 s)
@@ -32,10 +34,13 @@ Per-step times are read from the tools' own timings in that log.
      - about 0.7, inside the driver's spec check of 73 s (``taskset -c 0,1 signoff run signoff/drive.toml``, 1 min 44 s whole)
    * - pcomp and stress benches, 3 corners
      - 12
-     - not built
+     - 6.7 (the driver's spec check rose from 73 s to 473 s when they landed, ``taskset -c 0,1
+       signoff run signoff/drive.toml``; about 110 s per pcomp run and 125 s per stress run on one
+       core, two runs at a time)
    * - planted faults of the driver
      - 10
-     - not built beyond startup_removed
+     - 6.9 (416 s in the same run: ``halve_cg_largest``, whose build and stress bench at three
+       corners take most of it, and ``startup_removed``)
    * - total
      - 50
      - 4.7 (whole clean-clone run after ascstack sim landed; 3.7 after the sp bench)

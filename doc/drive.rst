@@ -792,9 +792,9 @@ draws every CG finger of the 4-unit cell at half its width, so full mode runs
 on 5 CG units' worth and low mode on 3. Each narrower CG needs more
 gate-source voltage at the current peak, which pulls the mid node onto the CS
 knee sooner. The fault is entered against ``stress_vds``, because the span
-grows under it. The pcomp rows below come from the faulty copy's netlist run by
-the pcomp bench at each corner (the copy built by ``make drive`` after
-``patch -p1``), and the CG peak from signoff's own fault run in
+grows under it. The pcomp rows below come from ``ascstack sim drive --bench
+pcomp --corners typ,slow,fast`` run in a copy of the project with the patch
+applied (``patch -p1``), and the CG peak from signoff's own fault run in
 ``taskset -c 0,1 signoff run signoff/drive.toml``.
 
 .. list-table:: Change under the fault, faulty copy minus the schematic

@@ -3,7 +3,9 @@ supply current read by ngspice itself."""
 
 import json
 import math
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -30,17 +32,26 @@ def printed(log):
     return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_lowest_level_gain_is_the_sp_benchs_s21(tile_build, tmp_path, corner):
+@pytest.fixture(scope="module")
+def small_signal(tile_build, tmp_path_factory):
+    """The two lowest pcomp levels and the sp bench at every corner, run side by side."""
     build, array, sized = tile_build
     tile.render_pcomp(array, sized, build, bench_values(array, sized), SMALL_SIGNAL, name="pcomp_small")
-    plan = pcomp.read_plan(build / "benches" / "pcomp_small.json")
-    run_deck(build, build / "benches" / "pcomp_small.sp", corner, tmp_path / "pcomp")
-    s21 = printed(run_deck(build, build / "benches" / "drive_sp.sp", corner, tmp_path / "sp"))
+    folder = tmp_path_factory.mktemp("small_signal")
+    runs = [(corner, deck, folder / corner / deck) for corner in CORNERS for deck in ("pcomp_small", "drive_sp")]
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        logs = list(pool.map(lambda run: run_deck(build, build / "benches" / f"{run[1]}.sp", run[0], run[2]), runs))
+    return folder, {corner: printed(log) for (corner, deck, _), log in zip(runs, logs) if deck == "drive_sp"}
 
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_lowest_level_gain_is_the_sp_benchs_s21(tile_build, small_signal, corner):
+    build, array, sized = tile_build
+    folder, s21 = small_signal
+    plan = pcomp.read_plan(build / "benches" / "pcomp_small.json")
     for mode in sized.modes:
-        levels, _ = pcomp.measure_mode(plan, mode, tmp_path / "pcomp" / f"pcomp_{mode}.raw")
-        assert levels[0].gain_db == pytest.approx(s21[f"{mode}_s21_db"], abs=0.3), mode
+        levels, _ = pcomp.measure_mode(plan, mode, folder / corner / "pcomp_small" / f"pcomp_{mode}.raw")
+        assert levels[0].gain_db == pytest.approx(s21[corner][f"{mode}_s21_db"], abs=0.3), mode
 
 
 def test_exact_drive_at_ocp1db_reads_one_db_and_the_supply_current(tile_build, tmp_path):
