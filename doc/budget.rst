@@ -5,8 +5,9 @@ CI must end within 60 minutes on a 2-core machine. The plan splits that time
 as below, and each step's measured time is filled in when it lands. The
 measurements come from a clean clone run as
 ``env -i PATH=... HOME=$(mktemp -d) PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run``,
-whose whole run took 2 min 27 s on the commit that added the power-up bench
-and 3 min 43 s once the sp bench was in.
+whose whole run took 2 min 27 s on the commit that added the power-up bench,
+3 min 43 s once the sp bench was in and 20 min 32 s once the pcomp and stress
+benches and the halved-CG fault were in.
 Per-step times are read from the tools' own timings in that log.
 
 .. list-table::
@@ -20,9 +21,10 @@ Per-step times are read from the tools' own timings in that log.
      - about 0.9 (the rest of the run)
    * - unit tests
      - 3
-     - 3.4 (1018 tests, ``taskset -c 0,1 .venv/bin/python -m pytest``, 203 s, of which the
-       tile runs of ``tests/test_pcomp_bench.py`` and ``tests/test_stress_bench.py`` take about
-       125 s and ``tests/test_sim.py`` about 60 s)
+     - 3.6 in the clean-clone run (1018 tests, 217 s), over the plan's line. The tile runs of the
+       compression and stress cross-checks (``tests/test_pcomp_bench.py`` and
+       ``tests/test_stress_bench.py``) take about 100 s of it and ``tests/test_sim.py`` about 60 s.
+       The whole run stays far inside its 60 minutes, so the line was left as it is.
    * - ``signoff run`` of the primitives, with its faults
      - 6
      - about 0.7 (faults 21 s)
@@ -43,4 +45,5 @@ Per-step times are read from the tools' own timings in that log.
        corners take most of it, and ``startup_removed``)
    * - total
      - 50
-     - 4.7 (whole clean-clone run after ascstack sim landed; 3.7 after the sp bench)
+     - 20.5 (whole clean-clone run with the pcomp and stress benches and the halved-CG fault; in
+       it the unit tests took 217 s, the driver's spec check 494 s and its faults 442 s)
