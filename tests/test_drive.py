@@ -31,6 +31,11 @@ def run(tmp_path, *words):
     (["--cells", "1,2,2"], "exactly 1, 2 and 4 units"),
     (["--kit", "nokit"], "unknown kit 'nokit'"),
     (["--modes", "low=111,mid=110,full=101"], "negative mirror leg"),
+    (["--drain-load", "x"], "--drain-load: value 'x' is not a resistance"),
+    (["--drain-load", "-48"], "--drain-load: value '-48'"),
+    (["--drain-load", "5"], "no series C and shunt inductor give 5 ohm at the drain"),
+    (["--cg-bypass", "5"], "--cg-bypass '5' has no unit"),
+    (["--cg-bypass", "0p"], "--cg-bypass '0p' must be positive"),
 ])
 def test_bad_input_writes_nothing(tmp_path, words, message):
     result, build = run(tmp_path, *words)
@@ -147,3 +152,38 @@ def test_enables_move_between_modes_and_parked_cells_are_off(built, tmp_path):
     assert figures["full_cs_ma"] > figures["mid_cs_ma"] > figures["low_cs_ma"] > 10
     assert figures["parked_fraction"] < 0.01
     assert figures["full_parked_fraction"] == 0
+
+
+# Design options of the large-signal study
+
+def test_drain_load_resizes_the_output_match(tmp_path):
+    from ascstack.design import match
+    from ascstack.design.bias import square_cmim
+
+    result, build = run(tmp_path, "--drain-load", "51", "--cg-bypass", "0.5p")
+    assert result.exit_code == 0, result.output
+    netlist = (build / "spice" / "drive.spice").read_text()
+    parts = (build / "spice" / "bench_parts.spice").read_text()
+    sized = match.output_match(r_drain=51)
+    assert f"xcout_p OUTP LOADP {square_cmim(sized.c_series).spice}" in netlist
+    assert sized.shunt_inductor.subckt() in parts
+    bypass = square_cmim(0.5e-12)
+    assert bypass.farads == pytest.approx(0.5e-12, rel=0.01)
+    assert netlist.count(f"VSS {bypass.spice}") == 6
+
+
+def test_defaults_keep_the_80_ohm_match_and_1_pf_bypass(tmp_path):
+    _, plain = run(tmp_path / "plain")
+    _, given = run(tmp_path / "given", "--drain-load", "80")
+    assert (plain / "spice" / "drive.spice").read_text() == (given / "spice" / "drive.spice").read_text()
+    assert (plain / "spice" / "bench_parts.spice").read_text() == (given / "spice" / "bench_parts.spice").read_text()
+    assert "xcg4p_bypass cg4_p VSS cap_cmim w=25.800u l=25.800u" in (plain / "spice" / "drive.spice").read_text()
+
+
+@pytest.mark.parametrize("farads", [0.0, -1e-12, float("nan")])
+def test_square_cmim_refuses_what_cannot_be_drawn(farads):
+    from ascstack import DesignError
+    from ascstack.design.bias import square_cmim
+
+    with pytest.raises(DesignError, match="cannot be drawn"):
+        square_cmim(farads)

@@ -275,15 +275,18 @@ def block():
 @click.option("--cells", "weights", default=DEFAULT_CELLS, show_default=True, help="weights of the three cells")
 @click.option("--modes", default=DEFAULT_MODES, show_default=True,
               help="enable code of each mode, read as EN4 EN2 EN1")
+@click.option("--drain-load", default=None, help="drain load of one side that the output match is sized for, "
+              "e.g. 48 (default: 80 ohm)")
+@click.option("--cg-bypass", default=None, help="bypass capacitor of each CG gate, e.g. 0.5p (default: 1 pF)")
 @click.option("--kit", default=KIT, show_default=True, help="process kit")
 @click.option("--build", default="build", show_default=True, type=click.Path(file_okay=False))
-def drive(weights, modes, kit, build):
+def drive(weights, modes, drain_load, cg_bypass, kit, build):
     """The multimode differential cascode driver: schematic netlist."""
     from ascstack.block import drive as tile
 
     try:
         _check_kit(kit)
-        array, bias = tile.plan(weights, modes)
+        array, bias = tile.plan(weights, modes, *_design_options(drain_load, cg_bypass))
     except DesignError as error:
         _fail(str(error))
     spice = tile.render(array, bias, build)
@@ -294,6 +297,18 @@ def drive(weights, modes, kit, build):
                    f"{bias.mode_current(name) * 1e3:6.2f} mA")
 
 
+def _design_options(drain_load, cg_bypass):
+    """--drain-load in ohm and --cg-bypass in farads, each None when not given."""
+    from ascstack.prim import cmim, rppd
+
+    try:
+        ohms = None if drain_load is None else rppd.parse_value(drain_load)
+    except DesignError as error:
+        raise DesignError(f"--drain-load: {error}") from None
+    farads = None if cg_bypass is None else cmim.capacitance_f(cg_bypass, "--cg-bypass")
+    return ohms, farads
+
+
 @main.group()
 def sim():
     """Characterise a tile's benches over corners and mismatch samples."""
@@ -301,7 +316,7 @@ def sim():
 
 @sim.command("drive")
 @click.option("--bench", "bench_names", required=True,
-              help="benches to run, e.g. sp,op,power_up (pcomp and stress are not built yet)")
+              help="benches to run, e.g. sp,pcomp,stress")
 @click.option("--corners", default=None, help="corners of signoff/drive.limits.toml, e.g. typ,slow,fast "
               "(default: every corner there)")
 @click.option("--mc", type=int, default=None,
@@ -310,18 +325,22 @@ def sim():
 @click.option("--jobs", type=int, default=None, help="ngspice runs at a time (default: the cores present)")
 @click.option("--extracted", type=click.Path(), default=None,
               help="netlist to simulate in place of the schematic, e.g. from signoff extract")
+@click.option("--modes", default=DEFAULT_MODES, show_default=True, help="as for block drive")
+@click.option("--drain-load", default=None, help="as for block drive")
+@click.option("--cg-bypass", default=None, help="as for block drive")
 @click.option("--kit", default=KIT, show_default=True, help="process kit")
 @click.option("--build", default="build", show_default=True, type=click.Path(file_okay=False))
 @click.option("--out", default=None, type=click.Path(file_okay=False), help="results folder (default: BUILD/sim)")
-def sim_drive(bench_names, corners, mc, jobs, extracted, kit, build, out):
+def sim_drive(bench_names, corners, mc, jobs, extracted, modes, drain_load, cg_bypass, kit, build, out):
     """Run the drive benches over corners and mismatch samples.
 
     Each bench runs once at every corner without mismatch, and MC more times at
     the typical corner with the kit's mismatch sections. Every run has its own
     folder under OUT/runs, and the least, mean and greatest of every figure go
-    to OUT/results.csv, the nominal runs apart from the samples. The sp bench
-    also writes PNG plots to OUT/plots and the typical corner's Touchstone
-    files to OUT/touchstone. Nothing is held against a limit here.
+    to OUT/results.csv, the nominal runs apart from the samples. The sp, pcomp
+    and stress benches also write PNG plots to OUT/plots, the sp bench the
+    typical corner's Touchstone files to OUT/touchstone and the stress bench
+    each corner's table of peaks to OUT. Nothing is held against a limit here.
     """
     import shutil
     from ascstack.block import drive as tile
@@ -347,7 +366,7 @@ def sim_drive(bench_names, corners, mc, jobs, extracted, kit, build, out):
         plots = runner.load_plots() if any(bench.name in runner.PLOTTED for bench in benches) else None
         if shutil.which("ngspice") is None:
             raise runner.SimError("ngspice is not on PATH")
-        array, bias = tile.plan(DEFAULT_CELLS, DEFAULT_MODES)
+        array, bias = tile.plan(DEFAULT_CELLS, modes, *_design_options(drain_load, cg_bypass))
     except (runner.SimError, DesignError) as error:
         _fail(str(error))
 

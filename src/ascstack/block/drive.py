@@ -6,7 +6,7 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from ascstack import DesignError, modes as mode_table, netlist
-from ascstack.design.bias import I_REF, RPPD_DW, RPPD_END, Bias
+from ascstack.design.bias import I_REF, RPPD_DW, RPPD_END, Bias, square_cmim
 from ascstack.rules import RATED_LENGTH
 from ascstack.prim import array as array_generator
 from ascstack.sim import sparams
@@ -25,11 +25,21 @@ def parse_weights(text):
     return weights
 
 
-def plan(weights_text, modes_text):
-    """The array and the bias of the tile, or DesignError before anything is written."""
+def plan(weights_text, modes_text, drain_load=None, cg_bypass=None):
+    """The array and the bias of the tile, or DesignError before anything is written.
+
+    drain_load (ohm) re-sizes the output match for that drain load, and
+    cg_bypass (F) draws each CG gate's bypass at that capacitance.
+    """
     weights = parse_weights(weights_text)
     modes = mode_table.parse_modes(modes_text, weights)
     bias = Bias(modes=modes)
+    if drain_load is not None:
+        if not (isinstance(drain_load, (int, float)) and math.isfinite(drain_load) and drain_load > 0):
+            raise DesignError(f"drain load {drain_load!r} ohm is not a positive resistance")
+        bias.drain_load = float(drain_load)
+    if cg_bypass is not None:
+        bias.cg_bypass = square_cmim(cg_bypass)
     array = array_generator.Array(
         name=ARRAY_NAME,
         weights=weights,
@@ -40,7 +50,7 @@ def plan(weights_text, modes_text):
     )
     array_generator.validate(array)
     bias.legs
-    bias.series_cap = matches()[0].series_cmim
+    bias.series_cap = matches(bias)[0].series_cmim
     return array, bias
 
 
@@ -188,14 +198,15 @@ def render_stress(array, bias, build, values, plan=None, modes=None, name="drive
         exact_stop=f"{STRESS['periods'] * period:.6e}")
 
 
-def matches():
-    """The output and input match of one side, sized for the tile's measured admittances."""
+def matches(bias):
+    """The output and input match of one side, sized for the tile's measured admittances and the
+    bias's drain load."""
     from ascstack.design import match
-    return match.output_match(), match.input_match()
+    return match.output_match(r_drain=bias.drain_load), match.input_match()
 
 
 def inductors(bias):
-    output, input_ = matches()
+    output, input_ = matches(bias)
     return SimpleNamespace(choke=output.choke, output_shunt=output.shunt_inductor,
                            input_shunt=input_.shunt_inductor, input_series=input_.series_inductor)
 

@@ -88,6 +88,14 @@ class Cmim:
         return f"cap_cmim w={self.w / UM:.3f}u l={self.l / UM:.3f}u"
 
 
+def square_cmim(farads):
+    """Square cap_cmim of a capacitance at cap_typ, on the 5 nm grid."""
+    if not farads > 0:
+        raise DesignError(f"a cap_cmim of {farads!r} F cannot be drawn")
+    side = (-4 * CMIM_PERIMETER + math.sqrt((4 * CMIM_PERIMETER) ** 2 + 4 * CMIM_AREA * farads)) / (2 * CMIM_AREA)
+    return Cmim(round(side / 5e-9) * 5e-9, round(side / 5e-9) * 5e-9)
+
+
 def rppd_ohms(width, length, sheet=RPPD_SHEET):
     return sheet * length / (width + RPPD_DW) + 2 * RPPD_END / width
 
@@ -200,6 +208,7 @@ class Bias:
     # CS gates and capacitors
     gate_resistance: float = 1e3
     cmim_unit: Cmim = Cmim(25.8 * UM, 25.8 * UM)
+    cg_bypass: Cmim = Cmim(25.8 * UM, 25.8 * UM)
     series_cap: Cmim = Cmim(31.6 * UM, 31.6 * UM)
     input_units: int = 2
     vdd_units: int = 8

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 import sympy
 
 from ascstack import DesignError
-from ascstack.design.bias import CMIM_AREA, CMIM_PERIMETER, Cmim
+from ascstack.design.bias import square_cmim
 from ascstack.design.inductor import (FREQUENCY, Inductor, check_end_capacitance, check_q,
                                       square_spiral_for)
 
@@ -116,10 +116,7 @@ class OutputMatch:
     @property
     def series_cmim(self):
         """Square cap_cmim of c_series at cap_typ, on the 5 nm grid."""
-        side = (-4 * CMIM_PERIMETER + math.sqrt((4 * CMIM_PERIMETER) ** 2 + 4 * CMIM_AREA * self.c_series)) \
-            / (2 * CMIM_AREA)
-        side = round(side / 5e-9) * 5e-9
-        return Cmim(side, side)
+        return square_cmim(self.c_series)
 
 
 def output_match(drain_admittance=DRAIN_ADMITTANCE, choke=None, r_load=LOAD_R, r_drain=DRAIN_R,

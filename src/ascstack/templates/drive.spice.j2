@@ -91,7 +91,7 @@ xrgate_{{ side }} vbias gcs_{{ side }} VSS {{ gate_resistor.spice }}
 * side {{ upper }}: CG switches and bypass
 {%- for weight in weights %}
 xsw{{ weight }}{{ side }} cg{{ weight }}_{{ side }} en{{ weight }}_b von vpark VSS drive_cg_switch
-xcg{{ weight }}{{ side }}_bypass cg{{ weight }}_{{ side }} VSS {{ b.cmim_unit.spice }}
+xcg{{ weight }}{{ side }}_bypass cg{{ weight }}_{{ side }} VSS {{ b.cg_bypass.spice }}
 {%- endfor %}
 
 * side {{ upper }}: cell array and output series capacitor
