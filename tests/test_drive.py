@@ -36,6 +36,8 @@ def run(tmp_path, *words):
     (["--drain-load", "5"], "no series C and shunt inductor give 5 ohm at the drain"),
     (["--cg-bypass", "5"], "--cg-bypass '5' has no unit"),
     (["--cg-bypass", "0p"], "--cg-bypass '0p' must be positive"),
+    (["--replica-fingers", "0"], "replica fingers 0 must be a whole number from 1 to 8"),
+    (["--replica-fingers", "9"], "replica fingers 9 must be a whole number from 1 to 8"),
 ])
 def test_bad_input_writes_nothing(tmp_path, words, message):
     result, build = run(tmp_path, *words)
@@ -187,3 +189,10 @@ def test_square_cmim_refuses_what_cannot_be_drawn(farads):
 
     with pytest.raises(DesignError, match="cannot be drawn"):
         square_cmim(farads)
+
+
+def test_replica_fingers_set_the_replica_cs(tmp_path):
+    result, build = run(tmp_path, "--replica-fingers", "2")
+    assert result.exit_code == 0, result.output
+    netlist = (build / "spice" / "drive.spice").read_text()
+    assert re.findall(r"^xreplica_cs(\d+) vmid_replica vmid_replica VSS VSS ", netlist, re.M) == ["1", "2"]

@@ -278,15 +278,17 @@ def block():
 @click.option("--drain-load", default=None, help="drain load of one side that the output match is sized for, "
               "e.g. 48 (default: 80 ohm)")
 @click.option("--cg-bypass", default=None, help="bypass capacitor of each CG gate, e.g. 0.5p (default: 1 pF)")
+@click.option("--replica-fingers", type=int, default=None,
+              help="CS fingers of the replica that sets the on and park levels; fewer raise both (default: 4)")
 @click.option("--kit", default=KIT, show_default=True, help="process kit")
 @click.option("--build", default="build", show_default=True, type=click.Path(file_okay=False))
-def drive(weights, modes, drain_load, cg_bypass, kit, build):
+def drive(weights, modes, drain_load, cg_bypass, replica_fingers, kit, build):
     """The multimode differential cascode driver: schematic netlist."""
     from ascstack.block import drive as tile
 
     try:
         _check_kit(kit)
-        array, bias = tile.plan(weights, modes, *_design_options(drain_load, cg_bypass))
+        array, bias = tile.plan(weights, modes, *_design_options(drain_load, cg_bypass), replica_fingers)
     except DesignError as error:
         _fail(str(error))
     spice = tile.render(array, bias, build)
@@ -328,10 +330,12 @@ def sim():
 @click.option("--modes", default=DEFAULT_MODES, show_default=True, help="as for block drive")
 @click.option("--drain-load", default=None, help="as for block drive")
 @click.option("--cg-bypass", default=None, help="as for block drive")
+@click.option("--replica-fingers", type=int, default=None, help="as for block drive")
 @click.option("--kit", default=KIT, show_default=True, help="process kit")
 @click.option("--build", default="build", show_default=True, type=click.Path(file_okay=False))
 @click.option("--out", default=None, type=click.Path(file_okay=False), help="results folder (default: BUILD/sim)")
-def sim_drive(bench_names, corners, mc, jobs, extracted, modes, drain_load, cg_bypass, kit, build, out):
+def sim_drive(bench_names, corners, mc, jobs, extracted, modes, drain_load, cg_bypass, replica_fingers, kit, build,
+              out):
     """Run the drive benches over corners and mismatch samples.
 
     Each bench runs once at every corner without mismatch, and MC more times at
@@ -366,7 +370,7 @@ def sim_drive(bench_names, corners, mc, jobs, extracted, modes, drain_load, cg_b
         plots = runner.load_plots() if any(bench.name in runner.PLOTTED for bench in benches) else None
         if shutil.which("ngspice") is None:
             raise runner.SimError("ngspice is not on PATH")
-        array, bias = tile.plan(DEFAULT_CELLS, modes, *_design_options(drain_load, cg_bypass))
+        array, bias = tile.plan(DEFAULT_CELLS, modes, *_design_options(drain_load, cg_bypass), replica_fingers)
     except (runner.SimError, DesignError) as error:
         _fail(str(error))
 

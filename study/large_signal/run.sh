@@ -1,15 +1,45 @@
 #!/bin/sh
-# First attempt: pcomp and stress at slow and fast over the drain load and the CG bypass.
-# Usage: sh study/large_signal/run.sh [JOBS]   (from the project's root, after make venv)
+# The study's runs, one attempt at a time, each case in its own build folder.
+# Usage: sh study/large_signal/run.sh ATTEMPT [JOBS]   (from the project's root, after make venv)
 set -e
-JOBS=${1:-2}
-for load in 80 58 54 51 47; do
-  for bypass in 1p 0.5p; do
-    out=build/study/large_signal/r${load}_c${bypass}
-    .venv/bin/ascstack sim drive --bench pcomp,stress --corners slow,fast --jobs "$JOBS" \
-      --drain-load "$load" --cg-bypass "$bypass" --build "$out" --out "$out/sim" > "$out.log" 2>&1 \
-      || { echo "run.sh: $out failed, see $out.log" >&2; exit 1; }
-    echo "$out"
-  done
-done
-.venv/bin/python study/large_signal/table.py build/study/large_signal
+ATTEMPT=${1:?give the attempt, 1, 2 or 3}
+JOBS=${2:-2}
+ROOT=build/study/large_signal
+
+# case NAME BENCHES OPTIONS...: ascstack sim at slow and fast into ROOT/NAME
+case_run() {
+  name=$1 benches=$2
+  shift 2
+  out=$ROOT/$name
+  mkdir -p "$ROOT"
+  .venv/bin/ascstack sim drive --bench "$benches" --corners slow,fast --jobs "$JOBS" "$@" \
+    --build "$out" --out "$out/sim" > "$out.log" 2>&1 \
+    || { echo "run.sh: $name failed, see $out.log" >&2; exit 1; }
+  echo "$name"
+}
+
+case $ATTEMPT in
+1)
+  # drain load against the CG bypass
+  for load in 80 58 54 51 47; do
+    for bypass in 1p 0.5p; do
+      case_run "r${load}_c${bypass}" pcomp,stress --drain-load "$load" --cg-bypass "$bypass"
+    done
+  done ;;
+2)
+  # a low mode that parks the largest cell, at two loads
+  for load in 51 47; do
+    case_run "r${load}_c1p_low011" pcomp,stress,sp --drain-load "$load" --cg-bypass 1p \
+      --modes low=011,mid=110,full=111
+  done ;;
+3)
+  # a higher on level from a denser replica, with a lower load and a smaller bypass
+  for fingers in 2 1; do
+    case_run "r47_c0.75p_low011_f${fingers}" pcomp,stress,sp --drain-load 47 --cg-bypass 0.75p \
+      --modes low=011,mid=110,full=111 --replica-fingers "$fingers"
+  done ;;
+*)
+  echo "run.sh: attempt $ATTEMPT is none of 1, 2 and 3" >&2
+  exit 1 ;;
+esac
+.venv/bin/python study/large_signal/table.py "$ROOT"

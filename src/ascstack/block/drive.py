@@ -25,11 +25,12 @@ def parse_weights(text):
     return weights
 
 
-def plan(weights_text, modes_text, drain_load=None, cg_bypass=None):
+def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fingers=None):
     """The array and the bias of the tile, or DesignError before anything is written.
 
-    drain_load (ohm) re-sizes the output match for that drain load, and
-    cg_bypass (F) draws each CG gate's bypass at that capacitance.
+    drain_load (ohm) re-sizes the output match for that drain load, cg_bypass
+    (F) draws each CG gate's bypass at that capacitance, and replica_fingers
+    sets the replica's CS fingers, which move the on and park levels.
     """
     weights = parse_weights(weights_text)
     modes = mode_table.parse_modes(modes_text, weights)
@@ -40,6 +41,12 @@ def plan(weights_text, modes_text, drain_load=None, cg_bypass=None):
         bias.drain_load = float(drain_load)
     if cg_bypass is not None:
         bias.cg_bypass = square_cmim(cg_bypass)
+    if replica_fingers is not None:
+        if isinstance(replica_fingers, bool) or not isinstance(replica_fingers, int) \
+                or not 1 <= replica_fingers <= REPLICA_FINGERS:
+            raise DesignError(f"replica fingers {replica_fingers!r} must be a whole number from 1 to "
+                              f"{REPLICA_FINGERS}")
+        bias.replica_cs_fingers = replica_fingers
     array = array_generator.Array(
         name=ARRAY_NAME,
         weights=weights,
@@ -87,6 +94,9 @@ def parked_devices(array, modes):
 # S-parameter sweep: 0.1 GHz to 10 GHz in 50 MHz steps, so 2.45 GHz is a point
 SWEEP = dict(points=199, start="0.1e9", stop="10e9", centre="2.45e9")
 
+
+# most CS fingers that the replica may take
+REPLICA_FINGERS = 8
 
 # Compression sweep: available input power per level, coarse away from
 # compression. Each level holds PERIODS periods of the tone, and the first

@@ -200,6 +200,12 @@ class Bias:
     park_feed: Mos = Mos(4 * UM, 1 * UM, 1, "sg13_hv_pmos")
     park_step: float = 0.45
 
+    # The replica's CS fingers. At 4 the replica runs at a quarter of the
+    # array's density, which puts its mid node, and with it the on and park
+    # levels, about half an overdrive under the CS gate. Fewer fingers raise
+    # both levels.
+    replica_cs_fingers: int = 4
+
     # Planned drain load of one side (design review DR-9) and the CG's
     # saturation voltage, which set the expected drain peak of a mode.
     drain_load: float = 80.0
@@ -255,11 +261,6 @@ class Bias:
         per_unit = self.cs_current / self.units
         return Mos(_grid(self.cg_unit.w * self.bias_current / per_unit), self.cg_unit.l, 1)
 
-    @property
-    def replica_cs_fingers(self):
-        """The replica's CS runs at a quarter of the array's density, which puts
-        its mid node about half an overdrive under the CS gate."""
-        return 4
 
     # mode legs
     @property
