@@ -38,6 +38,14 @@ def run(tmp_path, *words):
     (["--cg-bypass", "0p"], "--cg-bypass '0p' must be positive"),
     (["--replica-fingers", "0"], "replica fingers 0 must be a whole number from 1 to 8"),
     (["--replica-fingers", "9"], "replica fingers 9 must be a whole number from 1 to 8"),
+    (["--shares", "low"], "--shares entry 'low' is not mode=share"),
+    (["--shares", "turbo=0.5"], "--shares names mode 'turbo'"),
+    (["--shares", "low=0.8,low=0.9"], "--shares gives mode low twice"),
+    (["--shares", "low=x"], "--shares: low=x is not a number"),
+    (["--shares", "full=0.9"], "full mode sets the current"),
+    (["--shares", "low=0"], "--shares: low=0 must lie above 0 and at most 1"),
+    (["--shares", "low=1.01"], "--shares: low=1.01 must lie above 0 and at most 1"),
+    (["--shares", "low=0.5,mid=0.4"], "negative mirror leg"),
 ])
 def test_bad_input_writes_nothing(tmp_path, words, message):
     result, build = run(tmp_path, *words)
@@ -196,3 +204,12 @@ def test_replica_fingers_set_the_replica_cs(tmp_path):
     assert result.exit_code == 0, result.output
     netlist = (build / "spice" / "drive.spice").read_text()
     assert re.findall(r"^xreplica_cs(\d+) vmid_replica vmid_replica VSS VSS ", netlist, re.M) == ["1", "2"]
+
+
+
+def test_shares_set_the_mode_currents(tmp_path):
+    result, _ = run(tmp_path, "--shares", "low=0.86")
+    assert result.exit_code == 0, result.output
+    currents = dict(re.findall(r"^\s+(\w+)\s+\d+\s+CS current per side\s+([\d.]+) mA", result.output, re.M))
+    assert float(currents["low"]) / float(currents["full"]) == pytest.approx(0.86, abs=0.005)
+    assert float(currents["mid"]) / float(currents["full"]) == pytest.approx(0.88, abs=0.005)

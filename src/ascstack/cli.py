@@ -280,15 +280,17 @@ def block():
 @click.option("--cg-bypass", default=None, help="bypass capacitor of each CG gate, e.g. 0.5p (default: 1 pF)")
 @click.option("--replica-fingers", type=int, default=None,
               help="CS fingers of the replica that sets the on and park levels; fewer raise both (default: 4)")
+@click.option("--shares", default=None, help="CS current of a mode against full mode's, e.g. low=0.85 "
+              "(default: low=0.78,mid=0.88)")
 @click.option("--kit", default=KIT, show_default=True, help="process kit")
 @click.option("--build", default="build", show_default=True, type=click.Path(file_okay=False))
-def drive(weights, modes, drain_load, cg_bypass, replica_fingers, kit, build):
+def drive(weights, modes, drain_load, cg_bypass, replica_fingers, shares, kit, build):
     """The multimode differential cascode driver: schematic netlist."""
     from ascstack.block import drive as tile
 
     try:
         _check_kit(kit)
-        array, bias = tile.plan(weights, modes, *_design_options(drain_load, cg_bypass), replica_fingers)
+        array, bias = tile.plan(weights, modes, *_design_options(drain_load, cg_bypass), replica_fingers, shares)
     except DesignError as error:
         _fail(str(error))
     spice = tile.render(array, bias, build)
@@ -331,11 +333,12 @@ def sim():
 @click.option("--drain-load", default=None, help="as for block drive")
 @click.option("--cg-bypass", default=None, help="as for block drive")
 @click.option("--replica-fingers", type=int, default=None, help="as for block drive")
+@click.option("--shares", default=None, help="as for block drive")
 @click.option("--kit", default=KIT, show_default=True, help="process kit")
 @click.option("--build", default="build", show_default=True, type=click.Path(file_okay=False))
 @click.option("--out", default=None, type=click.Path(file_okay=False), help="results folder (default: BUILD/sim)")
-def sim_drive(bench_names, corners, mc, jobs, extracted, modes, drain_load, cg_bypass, replica_fingers, kit, build,
-              out):
+def sim_drive(bench_names, corners, mc, jobs, extracted, modes, drain_load, cg_bypass, replica_fingers, shares, kit,
+              build, out):
     """Run the drive benches over corners and mismatch samples.
 
     Each bench runs once at every corner without mismatch, and MC more times at
@@ -370,7 +373,8 @@ def sim_drive(bench_names, corners, mc, jobs, extracted, modes, drain_load, cg_b
         plots = runner.load_plots() if any(bench.name in runner.PLOTTED for bench in benches) else None
         if shutil.which("ngspice") is None:
             raise runner.SimError("ngspice is not on PATH")
-        array, bias = tile.plan(DEFAULT_CELLS, modes, *_design_options(drain_load, cg_bypass), replica_fingers)
+        array, bias = tile.plan(DEFAULT_CELLS, modes, *_design_options(drain_load, cg_bypass), replica_fingers,
+                                shares)
     except (runner.SimError, DesignError) as error:
         _fail(str(error))
 

@@ -2,17 +2,17 @@
 # The study's runs, one attempt at a time, each case in its own build folder.
 # Usage: sh study/large_signal/run.sh ATTEMPT [JOBS]   (from the project's root, after make venv)
 set -e
-ATTEMPT=${1:?give the attempt, 1, 2 or 3}
+ATTEMPT=${1:?give the attempt, 1 to 4, or typ}
 JOBS=${2:-2}
 ROOT=build/study/large_signal
 
-# case NAME BENCHES OPTIONS...: ascstack sim at slow and fast into ROOT/NAME
+# case NAME BENCHES OPTIONS...: ascstack sim at CORNERS (slow and fast unless set) into ROOT/NAME
 case_run() {
   name=$1 benches=$2
   shift 2
   out=$ROOT/$name
   mkdir -p "$ROOT"
-  .venv/bin/ascstack sim drive --bench "$benches" --corners slow,fast --jobs "$JOBS" "$@" \
+  .venv/bin/ascstack sim drive --bench "$benches" --corners "${CORNERS:-slow,fast}" --jobs "$JOBS" "$@" \
     --build "$out" --out "$out/sim" > "$out.log" 2>&1 \
     || { echo "run.sh: $name failed, see $out.log" >&2; exit 1; }
   echo "$name"
@@ -38,8 +38,18 @@ case $ATTEMPT in
     case_run "r47_c0.75p_low011_f${fingers}" pcomp,stress,sp --drain-load 47 --cg-bypass 0.75p \
       --modes low=011,mid=110,full=111 --replica-fingers "$fingers"
   done ;;
+4)
+  # more low-mode current against the spread that parking the largest cell costs
+  for share in 0.84 0.9; do
+    case_run "r47_c0.75p_low011_f2_s${share}" pcomp,stress,sp --drain-load 47 --cg-bypass 0.75p \
+      --modes low=011,mid=110,full=111 --replica-fingers 2 --shares "low=$share"
+  done ;;
+typ)
+  # the typical corner of the best case of attempt 3
+  CORNERS=typ case_run "r47_c0.75p_low011_f2_typ" pcomp,stress,sp --drain-load 47 --cg-bypass 0.75p \
+    --modes low=011,mid=110,full=111 --replica-fingers 2 ;;
 *)
-  echo "run.sh: attempt $ATTEMPT is none of 1, 2 and 3" >&2
+  echo "run.sh: attempt $ATTEMPT is none of 1, 2, 3, 4 and typ" >&2
   exit 1 ;;
 esac
 .venv/bin/python study/large_signal/table.py "$ROOT"

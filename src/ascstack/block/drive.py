@@ -6,7 +6,7 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from ascstack import DesignError, modes as mode_table, netlist
-from ascstack.design.bias import I_REF, RPPD_DW, RPPD_END, Bias, square_cmim
+from ascstack.design.bias import I_REF, MODE_NAMES, RPPD_DW, RPPD_END, Bias, square_cmim
 from ascstack.rules import RATED_LENGTH
 from ascstack.prim import array as array_generator
 from ascstack.sim import sparams
@@ -25,12 +25,37 @@ def parse_weights(text):
     return weights
 
 
-def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fingers=None):
+def parse_shares(text):
+    """Mode currents against full mode's, from low=0.85,mid=0.9."""
+    shares = {}
+    for entry in str(text).split(","):
+        name, equals, value = entry.strip().partition("=")
+        if not equals or not name:
+            raise DesignError(f"--shares entry '{entry.strip()}' is not mode=share")
+        if name not in MODE_NAMES:
+            raise DesignError(f"--shares names mode '{name}'; the tile knows {', '.join(MODE_NAMES)}")
+        if name in shares:
+            raise DesignError(f"--shares gives mode {name} twice")
+        try:
+            share = float(value)
+        except ValueError:
+            raise DesignError(f"--shares: {name}={value} is not a number") from None
+        if name == "full" and share != 1.0:
+            raise DesignError("--shares: full mode sets the current that the shares are taken of, so it stays 1")
+        if not 0 < share <= 1:
+            raise DesignError(f"--shares: {name}={value} must lie above 0 and at most 1")
+        shares[name] = share
+    return shares
+
+
+def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fingers=None, shares_text=None):
     """The array and the bias of the tile, or DesignError before anything is written.
 
     drain_load (ohm) re-sizes the output match for that drain load, cg_bypass
-    (F) draws each CG gate's bypass at that capacitance, and replica_fingers
-    sets the replica's CS fingers, which move the on and park levels.
+    (F) draws each CG gate's bypass at that capacitance, replica_fingers
+    sets the replica's CS fingers, which move the on and park levels, and
+    shares_text (low=0.85,mid=0.9) sets the CS current of those modes against
+    full mode's.
     """
     weights = parse_weights(weights_text)
     modes = mode_table.parse_modes(modes_text, weights)
@@ -47,6 +72,8 @@ def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fing
             raise DesignError(f"replica fingers {replica_fingers!r} must be a whole number from 1 to "
                               f"{REPLICA_FINGERS}")
         bias.replica_cs_fingers = replica_fingers
+    if shares_text is not None:
+        bias.shares = {**bias.shares, **parse_shares(shares_text)}
     array = array_generator.Array(
         name=ARRAY_NAME,
         weights=weights,

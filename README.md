@@ -91,8 +91,11 @@ It writes `build/spice/drive.spice` and the benches under `build/benches/`, and
 prints the CS current of each mode. `--drain-load 51` sizes the output match
 for 51 ohm at each drain in place of 80 ohm (the on-tile series capacitor and
 the bench's shunt inductor), and `--cg-bypass 0.5p` draws each CG gate's
-bypass at 0.5 pF in place of 1 pF. The large-signal study
-(`study/large_signal/`) sweeps both. `make drive` does the same with these
+bypass at 0.5 pF in place of 1 pF. `--replica-fingers 2` draws the replica
+that sets the CG on and park levels with 2 CS fingers in place of 4, which
+raises both levels, and `--shares low=0.84` sets low mode's CS current to 0.84
+of full mode's in place of 0.78. The large-signal study
+(`study/large_signal/`) sweeps them. `make drive` does the same with these
 defaults, and `signoff run signoff/drive.toml` holds the schematic to the rows
 of `signoff/drive.toml` until the driver is laid out.
 
@@ -169,7 +172,7 @@ cluster is not built.
 | `--mc` | mismatch samples at the typical corner, at least 1 | none |
 | `--jobs` | ngspice runs at a time, at least 1 | the cores that the process may use |
 | `--extracted` | netlist to simulate in place of the schematic | the schematic |
-| `--modes`, `--drain-load`, `--cg-bypass` | as for `block drive` | as there |
+| `--modes`, `--drain-load`, `--cg-bypass`, `--replica-fingers`, `--shares` | as for `block drive` | as there |
 | `--kit`, `--build` | as for the pair | |
 | `--out` | results folder | `BUILD/sim` |
 
