@@ -63,3 +63,125 @@ Each run is made by `sh study/large_signal/run.sh` (from the project's
 root), which calls `ascstack sim drive --bench pcomp,stress --corners
 slow,fast` with `--drain-load` and `--cg-bypass` for every pair, and
 `python3 study/large_signal/table.py` prints one row per pair and corner.
+
+### Attempt 1: drain load against the CG bypass
+
+`sh study/large_signal/run.sh 1 6` ran pcomp and stress at slow and fast for
+drain loads of 80, 58, 54, 51 and 47 ohm, each with a 1 pF and a 0.5 pF CG
+bypass (`--drain-load`, `--cg-bypass`), codes and currents as built.
+`--cg-bypass 1p` draws 25.765 um squares against the default's 25.8 um, so
+its 80 ohm row differs from the signoff run by up to 0.006 dB.
+
+| Load (ohm) | Bypass | OCP1dB full, slow (dBm) | Span, slow / fast (dB) | Vds peak, fast (V) | Vgd peak, fast (V) | Gain low, slow (dB) |
+|---|---|---|---|---|---|---|
+| 80 | 1 pF | 13.15 | 2.29 / 2.19 | 4.078 | 3.839 | 12.52 |
+| 80 | 0.5 pF | 12.11 | 2.41 / 2.28 | 3.735 | 3.510 | 11.59 |
+| 58 | 1 pF | 12.59 | 2.46 / 2.38 | 3.635 | 3.443 | 11.65 |
+| 58 | 0.5 pF | 11.59 | 2.54 / 2.41 | 3.389 | 3.215 | 10.82 |
+| 54 | 1 pF | 12.44 | 2.48 / 2.40 | 3.542 | 3.361 | 11.46 |
+| 54 | 0.5 pF | 11.45 | 2.56 / 2.43 | 3.317 | 3.152 | 10.64 |
+| 51 | 1 pF | 12.33 | 2.49 / 2.41 | 3.471 | 3.298 | 11.31 |
+| 51 | 0.5 pF | 11.35 | 2.57 / 2.45 | 3.261 | 3.103 | 10.51 |
+| 47 | 1 pF | 12.18 | 2.51 / 2.43 | 3.373 | 3.211 | 11.12 |
+| 47 | 0.5 pF | 11.22 | 2.58 / 2.48 | 3.185 | 3.036 | 10.34 |
+
+The hand calculation against the sweep at one point, fast and 58 ohm with
+1 pF: holding I1 = 19.9 mA and the 96/80 detuning, Vsw' = 19.9 mA x 58 x 1.2
+= 1.39 V and the CG peak 3.6 + 1.39 - 1.40 = 3.59 V, against 3.635 V from the
+bench. At slow and 58 ohm the hand figure for OCP1dB is 11.9 dBm against the
+bench's 12.59 dBm, because the knee current grows as the swing falls and the
+CG keeps more headroom, so the hand calculation is pessimistic on OCP1dB by
+about 0.7 dB and close on the CG peak.
+
+No pair closes both ends. With 1 pF the CG peak at fast stays over 3.3 V down
+to 47 ohm (3.373 V), and with 0.5 pF full-mode OCP1dB at slow falls under
+12 dBm at every load under 80 ohm, while the gain falls by about 0.9 dB. The
+span does not move with either lever (2.2 to 2.6 dB), so the load line and
+the bypass are stress levers only, as the plan says.
+
+### Attempt 2: a low mode that parks the largest cell
+
+`sh study/large_signal/run.sh 2 6` ran pcomp, stress and sp at slow and fast
+with low=011 (the 2- and 1-unit cells on, 3 CG units), mid and full as before,
+at 51 and 47 ohm with a 1 pF bypass.
+
+| Case | Corner | Span (dB) | OCP1dB full (dBm) | S21 min (dB) | Spread (dB) | Vds peak (V) | Parked current, low (uA) |
+|---|---|---|---|---|---|---|---|
+| 51 ohm | slow | 3.96 | 12.33 | 10.53 | 2.358 | 2.817 | 517 |
+| 51 ohm | fast | 3.77 | 14.51 | 14.43 | 1.694 | 3.471 | 120 |
+| 47 ohm | slow | 3.98 | 12.18 | 10.32 | 2.369 | 2.817 | 530 |
+| 47 ohm | fast | 3.83 | 14.28 | 14.11 | 1.726 | 3.373 | 133 |
+
+Three CG units carry the low-mode current peak, so low mode reaches the CS
+knee sooner and its OCP1dB falls by 1.35 to 1.47 dB while full mode does not
+move. This is the lever that moves the span, and it brings it to 3.8 to
+4.0 dB. It costs gain in low mode, though, and the spread at slow goes past
+2 dB (2.36 dB). The CG peak at fast is the same as in attempt 1, since full
+mode is unchanged. Parking four units also lets them conduct at the drive:
+0.5 mA at slow, 3 % of the low-mode current, against 37 to 72 uA with the
+built codes.
+
+### Attempt 3: a higher on level with a smaller bypass
+
+`sh study/large_signal/run.sh 3 6` kept low=011 and 47 ohm, took the bypass
+to 0.75 pF and drew the replica with 2 and then 1 CS fingers
+(`--replica-fingers`), which raises the on and park levels so that OCP1dB at
+slow comes back from the smaller bypass. `sh study/large_signal/run.sh typ 3`
+ran the 2-finger case at typ.
+
+| Replica fingers | Corner | Span (dB) | OCP1dB full (dBm) | S21 min (dB) | Spread (dB) | Vds (V) | Vgd (V) | Vgb (V) |
+|---|---|---|---|---|---|---|---|---|
+| 2 | typ | 3.72 | 13.73 | 12.27 | 1.884 | 2.835 | 2.834 | 2.835 |
+| 2 | slow | 3.61 | 12.79 | 10.52 | 2.142 | 2.821 | 2.936 | 2.946 |
+| 2 | fast | 3.54 | 14.78 | 14.09 | 1.645 | 3.265 | 3.136 | 2.747 |
+| 1 | slow | 2.79 | 13.47 | 10.85 | 1.942 | 2.824 | 3.107 | 3.117 |
+| 1 | fast | 3.19 | 15.86 | 14.30 | 1.571 | 3.215 | 3.122 | 2.901 |
+
+With 2 fingers every stress row holds at all three corners (greatest 3.265 V,
+the CG in full mode at fast) and full-mode OCP1dB is 12.79 dBm at slow, but
+the span is 3.5 to 3.7 dB and the spread at slow 2.14 dB. The one on level
+serves every mode, so raising it lifts low mode's OCP1dB as well as full's,
+and with 1 finger the span falls to 2.8 dB while the CG gate-bulk at slow
+climbs to 3.12 V.
+
+### Attempt 4: more current in low mode
+
+`sh study/large_signal/run.sh 4 6` took the 2-finger case of attempt 3 and
+raised low mode's current from 0.78 to 0.84 and 0.9 of full mode's
+(`--shares`).
+
+| Low share | Corner | Span (dB) | Spread (dB) | S21 min (dB) | DC saving (%) |
+|---|---|---|---|---|---|
+| 0.78 | slow | 3.61 | 2.142 | 10.52 | 20.8 |
+| 0.84 | slow | 3.36 | 1.964 | 10.74 | 16.1 |
+| 0.84 | fast | 3.29 | 1.368 | 14.38 | 16.2 |
+| 0.90 | slow | 3.12 | 1.813 | 10.93 | 11.3 |
+| 0.90 | fast | 3.08 | 1.139 | 14.64 | 11.2 |
+
+Going from 0.78 to 0.84 gives back 0.18 dB of spread at slow for 0.25 dB of
+span. No share gives 4 dB of span with 2 dB of spread, and every step
+takes DC saving further from its 30 % (R4-7).
+
+## Where the study stands
+
+Attempts 1 to 4 close the stress rows and full-mode OCP1dB at typ, slow and
+fast (47 ohm, 0.75 pF bypass, low=011, a 2-finger replica), but not the span
+with the spread: the best span that keeps the spread under 2 dB at slow is
+3.36 dB (attempt 4, share 0.84), and the best span is 3.98 dB with a spread
+of 2.37 dB (attempt 2). The span and the spread pull on the same low-mode
+gain as long as every mode shares one on level, which is the plan's case for
+a per-mode on level: a lower low-mode level brings low mode's knee earlier
+for less gain than the codes or the current cost. That ladder
+(`plan:drive:on_level_per_mode`) is not built, so the schematic keeps its
+built values (80 ohm, 1 pF, low=101, 4 replica fingers) and every row stays
+as listed in `signoff/pending`.
+
+Two more costs of the present best point bear on the next step. At 47 ohm
+the output match's series capacitor is 8.8 pF (76.6 um squares, about
+11700 um2 for both sides against 1800 um2 at 80 ohm), which the 30000 um2
+area row cannot carry, so the load line of the next attempt should stay
+nearer 51 ohm (48.8 um squares, about 4800 um2 for both). The parked cells draw 0.6 mA at
+slow when low mode parks the 4-unit cell, which the parked gates of the
+ladder's park level should take back. The input match, which still loses
+3.3 dB, and mu (1.013 to 1.018 at 47 ohm, 1.002 at 51 ohm) are not reworked
+yet.
