@@ -632,8 +632,11 @@ slow. The span from full to low mode is 2.32, 2.29 and 2.19 dB at typ, slow
 and fast, about half of the 4 dB that ``ocp1db_span`` asks for. The stretch
 rows miss as well: PAE in full mode is 14.04 % at slow against 15 %, and the
 DC saving of low mode is 19.7 % to 20.8 % against 30 %. The large-signal study
-is where the load line, the codes, the currents and the on levels are chosen
-to close the span.
+(``study/large_signal``) is where the load line, the codes, the currents and
+the on levels are chosen to close the span. Mismatch moves these figures
+little: over three samples at typ (``ascstack sim drive --bench pcomp
+--corners typ --mc 3``, seeds 1 to 3) the span ran from 2.27 to 2.34 dB and
+full-mode OCP1dB from 14.21 to 14.51 dBm.
 
 The plot is ``build/sim/plots/pcomp_typ.png`` of that ``ascstack sim`` run,
 kept as ``doc/figures/drive_pcomp_typ.png``.
