@@ -9,9 +9,11 @@ project's own.
 Usage (from the project's root):
     python3 study/large_signal/on_level.py NAME STEP JOBS -- OPTIONS...
 where OPTIONS are those of `ascstack block drive`, and the low mode is the
-one that a single enable, low in that mode alone, picks out.
+one that a single enable, low in that mode alone, picks out. CORNERS in the
+environment replaces the default slow,fast.
 """
 
+import os
 import re
 import subprocess
 import sys
@@ -62,7 +64,8 @@ def main(arguments):
 
     log = ROOT / f"{name}.log"
     with open(log, "w") as handle:
-        ran = subprocess.run([ASCSTACK, "sim", "drive", "--bench", "pcomp,stress,sp", "--corners", "slow,fast",
+        ran = subprocess.run([ASCSTACK, "sim", "drive", "--bench", "pcomp,stress,sp",
+                              "--corners", os.environ.get("CORNERS", "slow,fast"),
                               "--jobs", jobs, *options, "--extracted", str(copy), "--build", str(build),
                               "--out", str(build / "sim")], stdout=handle, stderr=subprocess.STDOUT)
     if ran.returncode:

@@ -162,26 +162,61 @@ Going from 0.78 to 0.84 gives back 0.18 dB of spread at slow for 0.25 dB of
 span. No share gives 4 dB of span with 2 dB of spread, and every step
 takes DC saving further from its 30 % (R4-7).
 
+### Attempt 5: a per-mode on level, emulated
+
+The plan's remaining lever is an on level that low mode chooses for itself.
+Before drawing its ladder, `python3 study/large_signal/on_level.py NAME STEP
+JOBS -- OPTIONS` builds the tile with the given options and copies its
+netlist with low mode's on and park levels lowered by STEP through two
+behavioural sources. They are ideal and live only in that copy, which runs
+through `ascstack sim drive --extracted`, so the benches are the project's
+own. All cases below use 47 ohm, a 0.75 pF bypass and a 2-finger replica.
+
+| Codes, low share | Step (V) | Corner | Span (dB) | Spread (dB) | S21 min (dB) | Vds (V) | Parked current, low (uA) |
+|---|---|---|---|---|---|---|---|
+| low=011, 0.84 | 0.1 | slow | 4.16 | 2.239 | 10.47 | 2.818 | 547 |
+| low=011, 0.84 | 0.1 | fast | 4.30 | 1.561 | 14.18 | 3.268 | 129 |
+| low=011, 0.84 | 0.2 | slow | 5.12 | 2.608 | 10.10 | 2.816 | 393 |
+| low=011, 0.92 | 0.12 | slow | 4.00 | 2.134 | 10.62 | 2.818 | 582 |
+| low=101, 0.78 | 0.2 | slow | 3.88 | 1.904 | 10.75 | 2.814 | 47 |
+| low=101, 0.78 | 0.2 | fast | 4.25 | 1.804 | 13.93 | 3.268 | 8 |
+| low=101, 0.78 | 0.3 | slow | 4.77 | 2.168 | 10.49 | 2.814 | 24 |
+| low=101, 0.78 | 0.23 | typ | 4.39 | 1.925 | 12.22 | 2.832 | 16 |
+| low=101, 0.78 | 0.23 | slow | 4.12 | 1.975 | 10.68 | 2.814 | 40 |
+| low=101, 0.78 | 0.23 | fast | 4.57 | 1.862 | 13.87 | 3.268 | 5 |
+
+The low-mode on level buys about 0.9 dB of span for each 0.1 V at a cost of
+0.2 to 0.3 dB of low-mode gain, about three times the span that the current
+gives for the same gain. With the built codes (low=101) and a 0.23 V step
+every binding row holds at typ, slow and fast on this emulation: span 4.12 dB
+at least, spread 1.975 dB at most, S21 10.68 dB at least, mu 1.013 at least,
+full-mode OCP1dB 12.79 dBm at least and the four stress peaks 3.268 V at
+most. The spread at slow has 25 mdB of margin, less than the three mismatch
+samples of doc/drive.rst moved the span. Parking the 4-unit cell (low=011) is
+not needed and costs spread and parked current. The DC saving stays near
+21 %.
+
 ## Where the study stands
 
-Attempts 1 to 4 close the stress rows and full-mode OCP1dB at typ, slow and
-fast (47 ohm, 0.75 pF bypass, low=011, a 2-finger replica), but not the span
-with the spread: the best span that keeps the spread under 2 dB at slow is
-3.36 dB (attempt 4, share 0.84), and the best span is 3.98 dB with a spread
-of 2.37 dB (attempt 2). The span and the spread pull on the same low-mode
-gain as long as every mode shares one on level, which is the plan's case for
-a per-mode on level: a lower low-mode level brings low mode's knee earlier
-for less gain than the codes or the current cost. That ladder
-(`plan:drive:on_level_per_mode`) is not built, so the schematic keeps its
-built values (80 ohm, 1 pF, low=101, 4 replica fingers) and every row stays
-as listed in `signoff/pending`.
+The emulation points at a design: 47 ohm, a 0.75 pF bypass, a 2-finger
+replica and low mode's on and park levels about 0.23 V under the others'.
+The step is 0.23 V at every corner here, while the ladder must make it a
+resistor ratio of a voltage that tracks the CS knee (R4-2). The replica's
+on level stands 1.40, 1.50 and 1.30 V over its mid node at typ, slow and fast
+in these runs (full mode at rest), so a tap at 0.164 of that span gives
+0.23 V at typ, 0.25 V at slow and 0.21 V at fast. Whether the larger step at
+slow, which costs spread there, is acceptable is the ladder's first check. That ladder (`plan:drive:on_level_per_mode`) is not built, so the
+schematic keeps its built values (80 ohm, 1 pF, 4 replica fingers) and every
+row stays as listed in `signoff/pending`. Attempts 1 to 4, which use only
+levers that are built, reach 3.98 dB of span with a 2.37 dB spread at best,
+or 3.36 dB with the spread held.
 
-Two more costs of the present best point bear on the next step. At 47 ohm
-the output match's series capacitor is 8.8 pF (76.6 um squares, about
-11700 um2 for both sides against 1800 um2 at 80 ohm), which the 30000 um2
-area row cannot carry, so the load line of the next attempt should stay
-nearer 51 ohm (48.8 um squares, about 4800 um2 for both). The parked cells draw 0.6 mA at
-slow when low mode parks the 4-unit cell, which the parked gates of the
-ladder's park level should take back. The input match, which still loses
-3.3 dB, and mu (1.013 to 1.018 at 47 ohm, 1.002 at 51 ohm) are not reworked
-yet.
+Three more costs of the emulated point bear on the next step. At 47 ohm the
+output match's series capacitor is 8.8 pF (76.6 um squares, about 11700 um2
+for both sides against 1800 um2 at 80 ohm), which the 30000 um2 area row
+cannot carry, so the next load line should come from a match that reaches
+47 ohm with a smaller capacitor, or sit nearer 51 ohm (48.8 um squares,
+about 4800 um2 for both) with a smaller bypass. The spread needs margin for
+mismatch, which the input match, still losing 3.3 dB, can give back along
+with S21 at slow. The samples of the sp bench and the crossings are not run
+on any of these cases yet.
