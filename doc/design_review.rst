@@ -353,10 +353,11 @@ benches (build step 6) now run on the schematic, and their figures are in doc/dr
      - The on level does not follow VDD. The load line is paired with a higher on level or more
        current at slow, and the gain is taken back from the input match. A CG bypass sized as a
        divider, with gate-bulk held, is the stress lever.
-     - Not built yet: the large-signal study's first attempt, pcomp and stress at fast and slow over
-       drain loads of 47 to 58 ohm and the bypass value. The two benches it needs are built, and on
-       the present 80 ohm schematic they read 13.15 dBm at slow and a CG peak of 4.080 V at fast
-       (doc/drive.rst).
+     - The large-signal study's first attempt (``study/large_signal``, ``sh
+       study/large_signal/run.sh 1``): pcomp and stress at slow and fast over 80 to 47 ohm with a
+       1 pF and a 0.5 pF bypass. No pair closes both ends (with 1 pF the fast CG peak is still
+       3.373 V at 47 ohm, and with 0.5 pF slow OCP1dB is under 12 dBm below 80 ohm), as the finding
+       says. The study goes on, and the schematic keeps its 80 ohm load until it ends.
    * - R4-2
      - Ladder steps made as the constant-gm current times an rppd resistance do not track the mid
        node.
@@ -425,5 +426,7 @@ benches (build step 6) now run on the schematic, and their figures are in doc/dr
      - low
      - The trade is stated in the plan and the datasheet.
      - pcomp prints ``dc_saving_pct`` at every corner (19.7 % to 20.8 % on the present schematic,
-       whose low mode draws 78 % of the full-mode current). The statement of the trade waits for the
-       large-signal study's codes and currents.
+       whose low mode draws 78 % of the full-mode current). The study's fourth attempt measured the
+       trade at slow: 20.8, 16.1 and 11.3 % of saving for a low-mode share of 0.78, 0.84 and 0.90,
+       which bought 0.18 and 0.33 dB of spread. Its statement in doc/drive.rst waits for the codes
+       and currents that the study chooses.
