@@ -6,8 +6,9 @@ as below, and each step's measured time is filled in when it lands. The
 measurements come from a clean clone run as
 ``env -i PATH=... HOME=$(mktemp -d) PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run``,
 whose whole run took 2 min 27 s on the commit that added the power-up bench,
-3 min 43 s once the sp bench was in and 20 min 32 s once the pcomp and stress
-benches and the halved-CG fault were in.
+3 min 43 s once the sp bench was in, 20 min 32 s once the pcomp and stress
+benches and the halved-CG fault were in, and 22 min 1 s with the large-signal
+study's design options and tests.
 Per-step times are read from the tools' own timings in that log.
 
 .. list-table::
@@ -21,7 +22,8 @@ Per-step times are read from the tools' own timings in that log.
      - about 0.9 (the rest of the run)
    * - unit tests
      - 3
-     - 3.6 in the clean-clone run (1018 tests, 217 s), over the plan's line. The tile runs of the
+     - 3.6 in the clean-clone run that added the benches (1018 tests, 217 s), and 3.2 in the
+       latest (1051 tests, 191 s), over the plan's line either way. The tile runs of the
        compression and stress cross-checks (``tests/test_pcomp_bench.py`` and
        ``tests/test_stress_bench.py``) take about 100 s of it and ``tests/test_sim.py`` about 60 s.
        The whole run stays far inside its 60 minutes, so the line was left as it is.
@@ -45,5 +47,5 @@ Per-step times are read from the tools' own timings in that log.
        corners take most of it, and ``startup_removed``)
    * - total
      - 50
-     - 20.5 (whole clean-clone run with the pcomp and stress benches and the halved-CG fault; in
-       it the unit tests took 217 s, the driver's spec check 494 s and its faults 442 s)
+     - 22.0 (whole clean-clone run with the study's design options; in it the unit tests took
+       191 s for 1051 tests, the driver's spec check 535 s and its faults 503 s)
