@@ -20,6 +20,14 @@ def invoke(tmp_path, command, *words, env=None):
     return result, build
 
 
+def drive_build(tmp_path_factory, name):
+    """A build folder that `ascstack block drive` has rendered, for a module's tests."""
+    build = tmp_path_factory.mktemp(name) / "build"
+    result = CliRunner().invoke(main, ["block", "drive", "--build", str(build)])
+    assert result.exit_code == 0, result.output
+    return build
+
+
 def written(build):
     return sorted(str(path.relative_to(build)) for path in build.rglob("*") if path.is_file()) \
         if build.exists() else []

@@ -9,12 +9,11 @@ from types import SimpleNamespace
 
 import numpy as np
 import pytest
-from click.testing import CliRunner
 
 from ascstack.block import drive as tile
-from ascstack.cli import main as cli
 from ascstack.sim import pcomp
 from ascstack.sim.balun import BALUN
+from helpers import drive_build
 
 CASES = Path(__file__).resolve().parent / "cases" / "pcomp"
 VDD = 3.3
@@ -462,10 +461,7 @@ def test_supply_without_power_fails(capsys, tmp_path, amps):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    build = tmp_path_factory.mktemp("pcomp") / "build"
-    result = CliRunner().invoke(cli, ["block", "drive", "--build", str(build)])
-    assert result.exit_code == 0, result.output
-    return build
+    return drive_build(tmp_path_factory, "pcomp")
 
 
 def test_bench_follows_its_plan(built):

@@ -16,6 +16,7 @@ from ascstack.block import drive as tile
 from ascstack.cli import main
 from ascstack.design import bias
 from ascstack.sim import runner
+from helpers import drive_build
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sim"
@@ -582,10 +583,7 @@ def test_sp_runs_write_plots_and_touchstone(tmp_path):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    build = tmp_path_factory.mktemp("sim_plots") / "build"
-    result = CliRunner().invoke(main, ["block", "drive", "--build", str(build)])
-    assert result.exit_code == 0, result.output
-    return build
+    return drive_build(tmp_path_factory, "sim_plots")
 
 
 def test_compression_plots_get_the_nominal_folders(tmp_path):

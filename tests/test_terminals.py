@@ -336,15 +336,16 @@ def test_nan(capsys, tmp_path, value, net):
 
 
 GOOD = raw_text(terminal_levels(1.0, 2.0, 0.0, 0.0), {"vsup": -1e-3})
+TWO_POINTS = GOOD.replace("No. Points: 1", "No. Points: 2") + GOOD.split("Values:\n")[1].replace(" 0\t", " 1\t", 1)
 
 
 @pytest.mark.parametrize("text, words", [
     ("", "is empty"),
     ("\n\n", "is empty"),
     (GOOD.replace("\t2.0\n", "\t2.0x\n"), "is not a number"),
-    (GOOD.replace("\t2.0\n", "\t2.0 3.0\n"), "one value expected"),
-    (GOOD.replace("\t2.0\n", ""), "4 values for 5 variables"),
-    (GOOD + "\t7.0\n", "6 values for 5 variables"),
+    (GOOD.replace("\t2.0\n", "\t2.0 3.0\n"), "one value of v(ng) expected"),
+    (GOOD.replace("\t2.0\n", ""), "holds 0 of the 1 points that its header gives, and ends inside point 0"),
+    (GOOD + "\t7.0\n", "text after the last of 1 points"),
     (GOOD.replace(" 0\t1.0", "1.0"), "point 0 expected"),
     (GOOD.replace("Values:", "Values"), "Values: expected"),
     (GOOD.replace("Values:", "Binary:"), "binary rawfile"),
@@ -353,10 +354,12 @@ GOOD = raw_text(terminal_levels(1.0, 2.0, 0.0, 0.0), {"vsup": -1e-3})
     (GOOD.replace("No. Variables: 5", "No. Variables: five"), "garbles"),
     (GOOD.replace("Plotname: Operating Point\n", ""), "lacks"),
     (GOOD.replace("Operating Point", "Transient Analysis"), "not an operating point"),
-    (GOOD.replace("No. Points: 1", "No. Points: 2"), "not one real point"),
-    (GOOD.replace("Flags: real", "Flags: complex"), "not one real point"),
+    (GOOD.replace("No. Points: 1", "No. Points: 2"), "holds 1 of the 2 points that its header gives"),
+    (TWO_POINTS, "holds 2 points, not one operating point"),
+    (GOOD.replace("Flags: real", "Flags: complex"), "only real plots are read"),
     (GOOD.replace("Date: today", "a line of text"), "not a header line"),
-    (GOOD.replace("v(nb)", "v(nd)"), "nd appears twice"),
+    (GOOD.replace("v(nb)", "v(nd)"), "vector v(nd) is named twice"),
+    (GOOD.replace("v(nb)", "nd"), "nd appears twice"),
 ])
 def test_garbled_voltage_file(capsys, tmp_path, text, words):
     folder = make_run(tmp_path, {"full": terminal_levels(1, 1, 0, 0)})

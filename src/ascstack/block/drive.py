@@ -159,25 +159,34 @@ def pcomp_plan(array, modes, plan=None):
     return plan
 
 
+def sweep_values(plan):
+    """What a deck needs of a stepped sweep: the tone's PWL, omega, the step and the stop time."""
+    period = 1 / plan["frequency"]
+    return dict(staircase=staircase(plan), omega=f"{2 * math.pi * plan['frequency']:.10e}",
+                step=f"{period / plan['points_per_period']:.4e}",
+                stop=f"{len(plan['levels_dbm']) * plan['periods'] * period:.6e}")
+
+
+def write_record(build, name, record):
+    folder = Path(build) / "benches"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.json").write_text(json.dumps(record, indent=2) + "\n")
+    return folder
+
+
 def render_pcomp(array, bias, build, values, plan=None, modes=None, name="drive_pcomp"):
     """The pcomp deck and its plan; modes and name give a shorter copy for the cross-checks."""
     plan = pcomp_plan(array, bias.modes if modes is None else modes, plan)
-    period = 1 / plan["frequency"]
-    folder = Path(build) / "benches"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.json").write_text(json.dumps(plan, indent=2) + "\n")
-    return netlist.render(
-        "bench_pcomp.sp.j2", folder / f"{name}.sp", **{**values, "codes": plan["modes"]}, plan=plan,
-        staircase=staircase(plan), omega=f"{2 * math.pi * plan['frequency']:.10e}",
-        step=f"{period / plan['points_per_period']:.4e}",
-        stop=f"{len(plan['levels_dbm']) * plan['periods'] * period:.6e}")
+    folder = write_record(build, name, plan)
+    return netlist.render("bench_pcomp.sp.j2", folder / f"{name}.sp", **{**values, "codes": plan["modes"]},
+                          plan=plan, **sweep_values(plan))
 
 
-# Stress transient at the OCP1dB drive: the peaks are read over the last
-# periods, at twice the sweep's points per period.
 # model cards of the kit's hv devices, as ngspice's expanded listing names them
 HV_MODELS = {"sg13g2_hv_nmos_psp": "sg13_hv_nmos", "sg13g2_hv_pmos_psp": "sg13_hv_pmos"}
 
+# Stress transient at the OCP1dB drive: the peaks are read over the last
+# periods, at twice the sweep's points per period.
 STRESS = dict(periods=16, settle=8, points_per_period=96, feed_rounds=2, rest_limit=0.010)
 
 
@@ -220,16 +229,11 @@ def render_stress(array, bias, build, values, plan=None, modes=None, name="drive
                   hv_models={model: dict(device=device, rated_length_um=RATED_LENGTH[device])
                              for model, device in HV_MODELS.items()},
                   sweep=sweep)
-    folder = Path(build) / "benches"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.json").write_text(json.dumps(record, indent=2) + "\n")
+    folder = write_record(build, name, record)
     every_probe = sorted({probe for mode in probes.values() for probe in mode})
     return netlist.render(
         "bench_stress.sp.j2", folder / f"{name}.sp", **{**values, "codes": sweep["modes"]}, plan=sweep,
-        staircase=staircase(sweep), omega=f"{2 * math.pi * sweep['frequency']:.10e}",
-        step=f"{period / sweep['points_per_period']:.4e}",
-        sweep_stop=f"{len(sweep['levels_dbm']) * sweep['periods'] * period:.6e}",
-        windows=sweep_windows(sweep), feed_ohms=f"{feed_ohms(values['inductors']):.6f}",
+        **sweep_values(sweep), windows=sweep_windows(sweep), feed_ohms=f"{feed_ohms(values['inductors']):.6f}",
         feed_rounds=STRESS["feed_rounds"], parked_probes=every_probe,
         exact_step=f"{period / STRESS['points_per_period']:.4e}",
         exact_stop=f"{STRESS['periods'] * period:.6e}")

@@ -5,19 +5,16 @@ level of the stepped tone. The module uses the standard library only, because
 signoff's post step runs it with a bare python3.
 """
 
-import argparse
 import bisect
 import cmath
 import csv
-import json
 import math
-import os
 import re
 import sys
 from collections import namedtuple
 from pathlib import Path
 
-from ascstack.sim import rawfile
+from ascstack.sim import poststep, rawfile
 
 WAVEFORM_FILE = "pcomp_{mode}.raw"
 TABLE_FILE = "pcomp_levels.csv"
@@ -57,16 +54,14 @@ class PcompError(RuntimeError):
 # Plan
 
 def read_plan(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PcompError(f"plan {path} is missing")
-    try:
-        plan = json.loads(path.read_text())
-    except (UnicodeDecodeError, ValueError) as error:
-        raise PcompError(f"plan {path} is not JSON ({error})") from None
+    return check_plan(poststep.read_json(path, PcompError), f"plan {path}", PcompError)
+
+
+def check_plan(plan, where, error=PcompError):
+    """plan, refused with error(where: why) unless it holds a sweep that the deck can run."""
 
     def refuse(why):
-        return PcompError(f"plan {path}: {why}")
+        return error(f"{where}: {why}")
 
     if not isinstance(plan, dict):
         raise refuse("is not a JSON object")
@@ -75,7 +70,7 @@ def read_plan(path):
         if key not in plan:
             raise refuse(f"lacks {key}")
     for key in ("frequency", "source_ohms", "load_ohms"):
-        if not _number(plan[key]) or plan[key] <= 0:
+        if not poststep.number(plan[key]) or plan[key] <= 0:
             raise refuse(f"{key} {plan[key]!r} is not a positive number")
     for key in ("periods", "settle"):
         if not isinstance(plan[key], int) or isinstance(plan[key], bool):
@@ -86,7 +81,7 @@ def read_plan(path):
                      f"{plan['periods']} in a level")
 
     levels = plan["levels_dbm"]
-    if not isinstance(levels, list) or len(levels) < 2 or not all(_number(level) for level in levels):
+    if not isinstance(levels, list) or len(levels) < 2 or not all(poststep.number(level) for level in levels):
         raise refuse("levels_dbm must list two levels or more, in dBm")
     if any(upper <= lower for lower, upper in zip(levels, levels[1:])):
         raise refuse(f"levels_dbm {levels} do not rise")
@@ -109,10 +104,6 @@ def read_plan(path):
             or not all(name in modes for name in span):
         raise refuse(f"span {span!r} must name two of the modes {', '.join(modes)}")
     return plan
-
-
-def _number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 # Waveforms
@@ -178,6 +169,13 @@ def dbm(watts):
 
 # One mode
 
+def check_time(times, error=PcompError):
+    if times[0] != 0:
+        raise error(f"starts at t = {times[0]:g} s, not at the operating point t = 0")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise error("time does not rise")
+
+
 def measure_mode(plan, mode, path):
     """Each level's Level and the quiescent supply power (mW) of one mode's waveform file."""
     plot = rawfile.read(path)
@@ -188,10 +186,7 @@ def measure_mode(plan, mode, path):
     if supply[0] <= 0:
         raise PcompError(f"the supply delivers {supply[0] * 1e3:.4g} mW at the operating point; "
                          "is i(vsup) read with the wrong sign?")
-    if times[0] != 0:
-        raise PcompError(f"starts at t = {times[0]:g} s, not at the operating point t = 0")
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise PcompError("time does not rise")
+    check_time(times)
 
     # enables at the operating point, EN4 first for weights 4 2 1
     half = plot["v(vdd)"][0] / 2
@@ -318,35 +313,20 @@ def run(plan_path, directory):
     return lines
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise PcompError(message)
-
-
 def main(argv=None):
-    parser = _Parser(
-        prog="python3 -m ascstack.sim.pcomp",
+    parser = poststep.parser(
+        PcompError, prog="python3 -m ascstack.sim.pcomp",
         description="Gain, OCP1dB, PAE and supply power of the drive over its modes, from the "
                     "pcomp bench's waveform files.",
-        epilog=BENCH_LINES, formatter_class=argparse.RawDescriptionHelpFormatter)
+        epilog=BENCH_LINES)
     parser.add_argument("--plan", required=True, help="the bench's plan, build/benches/drive_pcomp.json")
     parser.add_argument("--dir", help="run folder holding pcomp_<mode>.raw (default: $SIGNOFF_DIR)")
 
-    try:
+    def work():
         args = parser.parse_args(argv)
-        directory = args.dir or os.environ.get("SIGNOFF_DIR")
-        if not directory:
-            raise PcompError("no run folder: SIGNOFF_DIR is not set and --dir is not given")
-        lines = run(args.plan, directory)
-    except PcompError as error:
-        print(f"pcomp: error: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"pcomp: error: crashed ({type(error).__name__}: {error})", file=sys.stderr)
-        return 1
+        return run(args.plan, poststep.run_folder(args.dir, PcompError))
 
-    print("\n".join(lines))
-    return 0
+    return poststep.finish("pcomp", PcompError, work)
 
 
 if __name__ == "__main__":

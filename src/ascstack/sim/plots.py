@@ -9,7 +9,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
-from ascstack.sim import sparams
+from ascstack.sim import pcomp, sparams
 from ascstack.sim.sparams import SparamError
 
 Z0 = 100.0
@@ -229,12 +229,12 @@ def write_touchstone(folder, out_dir, prefix="drive_typ", modes=None, z0=Z0):
 
 # Compression
 
-LEVEL_COLUMNS = ("mode", "level_dbm", "pin_dbm", "pout_dbm", "gain_db", "pdc_mw", "pae_pct")
+LEVEL_COLUMNS = pcomp.TABLE_COLUMNS
 
 
 def read_levels(folder, modes=None):
     """The pcomp post step's pcomp_levels.csv of a run folder, as {mode: {column: array}}."""
-    path = Path(folder) / "pcomp_levels.csv"
+    path = Path(folder) / pcomp.TABLE_FILE
     if not path.is_file():
         raise PlotError(f"{path} is missing")
     rows = path.read_text().splitlines()

@@ -9,12 +9,14 @@ class RawError(RuntimeError):
 
 
 class Plot:
-    """One plot of a rawfile: plot[name] is a vector as a list of floats, by its lower-case name."""
+    """One plot of a rawfile: plot[name] is a vector as a list of floats, by its lower-case name,
+    and kinds[name] its type as the file gives it (time, voltage, current)."""
 
-    def __init__(self, path, name, vectors):
+    def __init__(self, path, name, vectors, kinds):
         self.path = path
         self.name = name
         self.vectors = vectors
+        self.kinds = kinds
 
     def __getitem__(self, name):
         try:
@@ -68,7 +70,7 @@ def read(path):
         raise RawError(f"{path}: holds {count} variables and {points} points")
 
     # variables
-    names = []
+    names, kinds = [], []
     for number in range(count):
         index += 1
         fields = lines[index].split() if index < len(lines) else []
@@ -78,6 +80,7 @@ def read(path):
         if name in names:
             raise garbled(index, f"vector {name} is named twice")
         names.append(name)
+        kinds.append(fields[2].lower())
     index += 1
     marker = lines[index].strip() if index < len(lines) else ""
     if marker == "Binary:":
@@ -115,4 +118,4 @@ def read(path):
     if point < points:
         inside = f", and ends inside point {point}" if column else ""
         raise RawError(f"{path}: holds {point} of the {points} points that its header gives{inside}")
-    return Plot(path, plot, dict(zip(names, columns)))
+    return Plot(path, plot, dict(zip(names, columns)), dict(zip(names, kinds)))

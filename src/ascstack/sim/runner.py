@@ -2,6 +2,7 @@
 
 import csv
 import importlib
+import json
 import math
 import os
 import re
@@ -559,7 +560,6 @@ def write_plots(plots, runs, out, typical, build="build"):
 
         stress = nominal("stress")
         if stress:
-            import json
             plan = json.loads((Path(build) / "benches" / BENCHES["stress"].plan).read_text())
             period = 1 / plan["frequency"]
             window = ((plan["periods"] - STRESS_PLOT_PERIODS) * period, plan["periods"] * period)

@@ -4,19 +4,15 @@ The module uses the standard library only, because signoff's post step runs
 it with a bare python3.
 """
 
-import argparse
 import bisect
 import csv
-import json
 import math
-import os
 import re
 import sys
-import tempfile
 from collections import namedtuple
 from pathlib import Path
 
-from ascstack.sim import pcomp, rawfile
+from ascstack.sim import pcomp, poststep, rawfile
 
 LISTING_FILE = "stress_listing.txt"
 WAVEFORM_FILE = "stress_{mode}.raw"
@@ -62,25 +58,17 @@ class StressError(RuntimeError):
 # Plan
 
 def read_plan(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StressError(f"plan {path} is missing")
-    try:
-        plan = json.loads(path.read_text())
-    except (UnicodeDecodeError, ValueError) as error:
-        raise StressError(f"plan {path} is not JSON ({error})") from None
+    plan = poststep.read_json(path, StressError)
 
     def refuse(why):
         return StressError(f"plan {path}: {why}")
 
-    if not isinstance(plan, dict):
-        raise refuse("is not a JSON object")
     for key in ("frequency", "periods", "settle", "rest_limit", "modes", "weights", "top", "supply", "drains",
                 "parked_gates", "parked_probes", "hv_models", "sweep"):
         if key not in plan:
             raise refuse(f"lacks {key}")
     for key in ("frequency", "rest_limit"):
-        if not _number(plan[key]) or plan[key] <= 0:
+        if not poststep.number(plan[key]) or plan[key] <= 0:
             raise refuse(f"{key} {plan[key]!r} is not a positive number")
     for key in ("periods", "settle"):
         if not isinstance(plan[key], int) or isinstance(plan[key], bool):
@@ -94,15 +82,7 @@ def read_plan(path):
             or not all(isinstance(drain, str) and drain for drain in plan["drains"]):
         raise refuse(f"drains {plan['drains']!r} must list net names")
 
-    # the sweep goes through pcomp's own checks, which read a file
-    with tempfile.TemporaryDirectory() as folder:
-        record = Path(folder) / "sweep.json"
-        record.write_text(json.dumps(plan["sweep"]))
-        try:
-            plan["sweep"] = pcomp.read_plan(record)
-        except pcomp.PcompError as error:
-            raise refuse(f"sweep: {str(error).replace(str(record), 'record')}") from None
-    sweep = plan["sweep"]
+    sweep = pcomp.check_plan(plan["sweep"], f"plan {path}: sweep", StressError)
     for key in ("modes", "weights", "frequency"):
         if sweep[key] != plan[key]:
             raise refuse(f"{key} {plan[key]!r} is not the sweep's {sweep[key]!r}")
@@ -112,7 +92,7 @@ def read_plan(path):
         raise refuse("hv_models must name the kit's hv model cards")
     for model, entry in models.items():
         if not isinstance(entry, dict) or entry.get("device") not in KINDS \
-                or not _number(entry.get("rated_length_um")) or entry["rated_length_um"] <= 0:
+                or not poststep.number(entry.get("rated_length_um")) or entry["rated_length_um"] <= 0:
             raise refuse(f"hv model {model}: {entry!r} needs a device of {', '.join(KINDS)} and a "
                          "positive rated_length_um")
     plan["hv_models"] = {model.lower(): entry for model, entry in models.items()}
@@ -129,10 +109,6 @@ def read_plan(path):
         if bool(plan["parked_gates"][mode]) != bool(plan["parked_probes"][mode]):
             raise refuse(f"mode {mode} must probe the currents of the cells it parks, and only those")
     return plan
-
-
-def _number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def _names(entry, size):
@@ -245,10 +221,7 @@ def window(plan, times):
     """Start and stop of the whole periods that follow the settling ones."""
     period = 1 / plan["frequency"]
     start, stop = plan["settle"] * period, plan["periods"] * period
-    if times[0] != 0:
-        raise StressError(f"starts at t = {times[0]:g} s, not at the operating point t = 0")
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise StressError("time does not rise")
+    pcomp.check_time(times, StressError)
     if times[-1] < stop:
         if stop - times[-1] > pcomp.END_TOLERANCE * period:
             raise StressError(f"the waveform ends at {times[-1] * 1e9:.4f} ns, before the window ends at "
@@ -419,36 +392,21 @@ def run(plan_path, directory):
     return lines
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise StressError(message)
-
-
 def main(argv=None):
-    parser = _Parser(
-        prog="python3 -m ascstack.sim.stress",
+    parser = poststep.parser(
+        StressError, prog="python3 -m ascstack.sim.stress",
         description="Peak terminal voltages of the drive's hv devices at each mode's OCP1dB drive, and "
                     "their drawn lengths, from the stress bench's listing and waveform files.",
-        epilog=BENCH_LINES, formatter_class=argparse.RawDescriptionHelpFormatter)
+        epilog=BENCH_LINES)
     parser.add_argument("--plan", required=True, help="the bench's plan, build/benches/drive_stress.json")
     parser.add_argument("--dir", help="run folder holding stress_listing.txt and the stress_<mode> waveforms "
                                       "(default: $SIGNOFF_DIR)")
 
-    try:
+    def work():
         args = parser.parse_args(argv)
-        directory = args.dir or os.environ.get("SIGNOFF_DIR")
-        if not directory:
-            raise StressError("no run folder: SIGNOFF_DIR is not set and --dir is not given")
-        lines = run(args.plan, directory)
-    except StressError as error:
-        print(f"stress: error: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"stress: error: crashed ({type(error).__name__}: {error})", file=sys.stderr)
-        return 1
+        return run(args.plan, poststep.run_folder(args.dir, StressError))
 
-    print("\n".join(lines))
-    return 0
+    return poststep.finish("stress", StressError, work)
 
 
 if __name__ == "__main__":

@@ -7,13 +7,12 @@ the node voltages that the deck wrote after each mode's op. The module uses the
 standard library only, because signoff's post step runs it with a bare python3.
 """
 
-import argparse
-import math
-import os
 import re
 import sys
 from collections import Counter, namedtuple
 from pathlib import Path
+
+from ascstack.sim import poststep, rawfile
 
 HV_CELLS = ("sg13_hv_nmos", "sg13_hv_pmos")
 GROUND = ("0", "gnd")
@@ -253,85 +252,25 @@ def flatten(top_name, deck, cells):
 
 def read_voltages(path):
     """Node voltages of an ASCII rawfile of one operating point, by ngspice's net name."""
-    path = Path(path)
-    if not path.is_file():
-        raise TerminalError(f"node-voltage file {path} is missing")
     try:
-        lines = path.read_bytes().decode("ascii").splitlines()
-    except UnicodeDecodeError:
-        raise TerminalError(f"{path} is not an ASCII rawfile (set filetype=ascii before write)") from None
-    if not any(line.strip() for line in lines):
-        raise TerminalError(f"{path} is empty")
-
-    def garbled(index, why):
-        text = lines[index].strip() if index < len(lines) else "end of file"
-        return TerminalError(f"{path}:{index + 1}: {why} ('{text}')")
-
-    # header
-    header, index = {}, 0
-    while index < len(lines) and lines[index].strip() != "Variables:":
-        key, colon, value = lines[index].partition(":")
-        if not colon:
-            raise garbled(index, "not a header line")
-        header[key.strip().lower()] = value.strip()
-        index += 1
-    if index == len(lines):
-        raise TerminalError(f"{path}: no Variables section")
-    try:
-        count = int(header["no. variables"])
-        points = int(header["no. points"])
-        plot = header["plotname"]
-        flags = header["flags"].lower()
-    except (KeyError, ValueError) as error:
-        raise TerminalError(f"{path}: header lacks or garbles {error}") from None
-    if plot.lower() != "operating point":
-        raise TerminalError(f"{path}: holds a {plot} plot, not an operating point")
-    if points != 1 or "real" not in flags.split():
-        raise TerminalError(f"{path}: holds {points} points with flags '{flags}', not one real point")
-
-    # variables
-    names = []
-    for number in range(count):
-        index += 1
-        fields = lines[index].split() if index < len(lines) else []
-        if len(fields) < 3 or fields[0] != str(number):
-            raise garbled(index, f"variable {number} expected")
-        names.append((fields[1].lower(), fields[2].lower()))
-    index += 1
-    marker = lines[index].strip() if index < len(lines) else ""
-    if marker == "Binary:":
-        raise TerminalError(f"{path} is a binary rawfile (set filetype=ascii before write)")
-    if marker != "Values:":
-        raise garbled(index, "Values: expected")
-
-    # values
-    fields = []
-    for line_index in range(index + 1, len(lines)):
-        if lines[line_index].strip():
-            fields.append((line_index, lines[line_index].split()))
-    if not fields or len(fields[0][1]) != 2 or fields[0][1][0] != "0":
-        raise garbled(fields[0][0] if fields else len(lines), "point 0 expected")
-    fields[0] = (fields[0][0], fields[0][1][1:])
-    if len(fields) != count:
-        raise TerminalError(f"{path}: {len(fields)} values for {count} variables")
+        plot = rawfile.read(path)
+    except rawfile.RawError as error:
+        raise TerminalError(str(error)) from None
+    if plot.name.lower() != "operating point":
+        raise TerminalError(f"{path}: holds a {plot.name} plot, not an operating point")
+    points = {len(vector) for vector in plot.vectors.values()}
+    if points != {1}:
+        raise TerminalError(f"{path}: holds {max(points)} points, not one operating point")
 
     voltages = {}
-    for (name, kind), (line_index, value) in zip(names, fields):
-        if len(value) != 1:
-            raise garbled(line_index, "one value expected")
-        try:
-            number = float(value[0])
-        except ValueError:
-            raise garbled(line_index, f"value of {name} is not a number") from None
-        if not math.isfinite(number):
-            raise TerminalError(f"{path}: {name} is {value[0]}")
-        if kind != "voltage":
+    for name, vector in plot.vectors.items():
+        if plot.kinds[name] != "voltage":
             continue
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
         if name in voltages:
             raise TerminalError(f"{path}: {name} appears twice")
-        voltages[name] = number
+        voltages[name] = vector[0]
     return voltages
 
 
@@ -410,33 +349,24 @@ def _modes(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m ascstack.sim.terminals",
+    parser = poststep.parser(
+        TerminalError, prog="python3 -m ascstack.sim.terminals",
         description="Greatest DC |Vgs|, |Vgd|, |Vgb| and |Vds| of every hv device under the "
                     "tile's instance, over the modes of an op bench.",
-        epilog=BENCH_LINES, formatter_class=argparse.RawDescriptionHelpFormatter)
+        epilog=BENCH_LINES)
     parser.add_argument("--top", required=True, help="the tile's instance in the deck, for example Xdut")
     parser.add_argument("--modes", required=True, help="modes that the deck wrote, for example low,mid,full")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--deck", default="run.sp", help="deck, in the run folder (default: run.sp)")
     parser.add_argument("--cells", default="cells.spice",
                         help="cells netlist, in the run folder (default: cells.spice)")
-    args = parser.parse_args(argv)
 
-    try:
-        directory = args.dir or os.environ.get("SIGNOFF_DIR")
-        if not directory:
-            raise TerminalError("no run folder: SIGNOFF_DIR is not set and --dir is not given")
-        lines = run(args.top, _modes(args.modes), directory, args.deck, args.cells)
-    except TerminalError as error:
-        print(f"terminals: error: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"terminals: error: crashed ({type(error).__name__}: {error})", file=sys.stderr)
-        return 1
+    def work():
+        args = parser.parse_args(argv)
+        directory = poststep.run_folder(args.dir, TerminalError)
+        return run(args.top, _modes(args.modes), directory, args.deck, args.cells)
 
-    print("\n".join(lines))
-    return 0
+    return poststep.finish("terminals", TerminalError, work)
 
 
 if __name__ == "__main__":

@@ -52,7 +52,7 @@ alter Vsweep dc = 1
 alter Vexact dc = 0
 
 * OCP1dB drive from the stepped sweep, as the compression bench finds it
-tran {{ step }} {{ sweep_stop }} 0 {{ step }}
+tran {{ step }} {{ stop }} 0 {{ step }}
 write stress_{{ name }}_sweep.raw v(drive) v(loadp) v(loadn) v(vdd) i(Vsup){% for weight in weights %} v(en{{ weight }}){% endfor %}
 linearize v(loadp) v(loadn)
 let phase = {{ omega }} * time
