@@ -49,10 +49,11 @@ def run_deck(build, deck, corner, folder):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     root = runner.kit_root("ihp-sg13g2")
-    corners = runner.read_corners()
+    if isinstance(corner, str):
+        corner = runner.read_corners()[corner]
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(root / runner.SPICEINIT, folder / ".spiceinit")
-    text = runner.compose(deck.read_text(), root, corners[corner], 0, build / "spice" / "bench_parts.spice",
+    text = runner.compose(deck.read_text(), root, corner, 0, build / "spice" / "bench_parts.spice",
                           build / "spice" / "drive.spice")
     (folder / "run.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=900,

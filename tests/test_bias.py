@@ -82,11 +82,48 @@ def test_divider_by_hand():
     assert 3.0 * tile.drawn_divider_ratio > 2.0
 
 
-# Park step: an eighth of I_REF (PMOS 4 um against 32 um) is 11.86 uA, and
-# 0.45 V / 11.86 uA = 37.9 kohm
-def test_park_step_by_hand():
-    resistor = design().park_resistor
-    assert resistor.ohms == pytest.approx(37.9e3, rel=2e-3)
+# Level ladder at park ratio 0.32 and low step 0.16 of 140 kohm, 0.5 um wide:
+#   segments 0.16, 0.52, 0.16, 0.16 of 140 kohm = 22.4, 72.8, 22.4, 22.4 kohm
+#   22.4 kohm: l = (22400 - 2 x 35e-6 / 0.5e-6) x 0.512 / 260 = 43.835 um
+def test_ladder_by_hand():
+    tile = design(park_ratio=0.32, low_step=0.16)
+    assert tile.ladder_fractions == pytest.approx([0.16, 0.52, 0.16, 0.16])
+    assert [segment.ohms for segment in tile.ladder] == pytest.approx([22.4e3, 72.8e3, 22.4e3, 22.4e3], rel=1e-4)
+    assert tile.ladder[0].l == pytest.approx(43.835 * UM, abs=1e-9)
+    assert all(segment.w == 0.5 * UM for segment in tile.ladder)
+
+
+@pytest.mark.parametrize("values, words", [
+    (dict(low_step=0), "low step 0 must lie above 0"),
+    (dict(low_step=-0.05), "low step -0.05 must lie above 0"),
+    (dict(low_step=0.32), "low step 0.32 must lie above 0 and under the park ratio 0.32"),
+    (dict(park_ratio=0.6, low_step=0.4), "puts low mode's on level under the park level"),
+    (dict(park_ratio=1.0), "park ratio 1.0 must lie between 0 and 1"),
+    (dict(park_ratio=0), "park ratio 0 must lie between 0 and 1"),
+])
+def test_ladder_refuses_taps_out_of_order(values, words):
+    with pytest.raises(DesignError, match=words):
+        design(**values).ladder
+
+
+def test_ladder_takes_a_step_just_under_its_bounds():
+    assert design(low_step=0.3199).ladder_fractions[3] == pytest.approx(0.0001)
+    assert design(park_ratio=0.6, low_step=0.3999).ladder_fractions[1] == pytest.approx(0.0001)
+
+
+@pytest.mark.parametrize("modes, selected", [
+    ({"low": {4, 1}, "mid": {4, 2}, "full": {4, 2, 1}}, (2, False)),
+    ({"low": {2, 1}, "mid": {4, 2}, "full": {4, 2, 1}}, (4, False)),
+    ({"low": {4, 2}, "mid": {4, 1}, "full": {4, 2, 1}}, (1, False)),
+    ({"low": {4, 2, 1}, "mid": {2}, "full": {1}}, (4, True)),
+])
+def test_low_mode_is_selected_by_its_own_enable(modes, selected):
+    assert Bias(modes=modes).low_select == selected
+
+
+def test_codes_without_an_enable_of_low_mode_alone_are_refused():
+    with pytest.raises(DesignError, match="no enable is on or off in low mode alone"):
+        Bias(modes={"low": {4}, "mid": {4, 2}, "full": {4, 1}}).low_select
 
 
 def test_gate_resistor_by_hand():

@@ -46,6 +46,13 @@ def run(tmp_path, *words):
     (["--shares", "low=0"], "--shares: low=0 must lie above 0 and at most 1"),
     (["--shares", "low=1.01"], "--shares: low=1.01 must lie above 0 and at most 1"),
     (["--shares", "low=0.5,mid=0.4"], "negative mirror leg"),
+    (["--low-step", "0"], "low step 0.0 must lie above 0"),
+    (["--low-step", "0.4"], "low step 0.4 must lie above 0 and under the park ratio"),
+    (["--low-step", "nan"], "low step nan is not a number"),
+    (["--modes", "low=100,mid=110,full=101"], "no enable is on or off in low mode alone"),
+    (["--gate-resistance", "x"], "--gate-resistance: value 'x' is not a resistance"),
+    (["--gate-resistance", "0"], "--gate-resistance"),
+    (["--gate-resistance", "30"], "30 ohm is under the end resistance"),
 ])
 def test_bad_input_writes_nothing(tmp_path, words, message):
     result, build = run(tmp_path, *words)
@@ -213,3 +220,30 @@ def test_shares_set_the_mode_currents(tmp_path):
     currents = dict(re.findall(r"^\s+(\w+)\s+\d+\s+CS current per side\s+([\d.]+) mA", result.output, re.M))
     assert float(currents["low"]) / float(currents["full"]) == pytest.approx(0.86, abs=0.005)
     assert float(currents["mid"]) / float(currents["full"]) == pytest.approx(0.88, abs=0.005)
+
+
+def test_low_mode_levels_come_from_the_ladder_through_its_enable(built):
+    _, body = subckt((built / "spice" / "drive.spice").read_text(), "drive")
+    nets = {line.split()[0]: line.split()[1:5] for line in body}
+    assert [nets[f"xladder{index}"][:2] for index in range(1, 5)] == \
+        [["vrep", "von_low"], ["von_low", "vpark_rest"], ["vpark_rest", "vpark_low"], ["vpark_low", "vmid_replica"]]
+    assert nets["xreplica_cg"][:3] == ["vrep", "vrep", "vmid_replica"]
+    assert nets["xmirror_replica"][0] == "vrep"
+    # EN2 is off in low mode alone, so en2_b is high there and en2_bb in the others
+    assert nets["xinv_select"][:2] == ["en2_b", "en2_bb"]
+    assert nets["xon_rest"] == ["von", "en2_b", "vrep", "vrep"]
+    assert nets["xon_low"] == ["von", "en2_bb", "von_low", "vrep"]
+    assert nets["xpark_rest"] == ["vpark", "en2_bb", "vpark_rest", "VSS"]
+    assert nets["xpark_low"] == ["vpark", "en2_b", "vpark_low", "VSS"]
+    switches = [line.split() for line in body if line.startswith("xsw")]
+    assert len(switches) == 6 and all(words[3:5] == ["von", "vpark"] for words in switches)
+
+
+def test_an_enable_on_in_low_mode_alone_swaps_the_selects(tmp_path):
+    result, build = run(tmp_path, "--modes", "low=101,mid=100,full=110", "--shares", "low=0.9,mid=0.8")
+    assert result.exit_code == 0, result.output
+    _, body = subckt((build / "spice" / "drive.spice").read_text(), "drive")
+    nets = {line.split()[0]: line.split()[1:5] for line in body}
+    assert nets["xinv_select"][:2] == ["en1_b", "en1_bb"]
+    assert nets["xon_rest"][1] == "en1_bb" and nets["xon_low"][1] == "en1_b"
+    assert nets["xpark_rest"][1] == "en1_b" and nets["xpark_low"][1] == "en1_bb"

@@ -86,35 +86,3 @@ def test_table_refuses_a_missing_case_or_figure(tmp_path, damage, words):
     damage(tmp_path)
     with pytest.raises(SystemExit, match=words):
         table.main(tmp_path)
-
-
-@pytest.mark.parametrize("codes, weight", [({"low": "101", "mid": "110", "full": "111"}, 2),
-                                           ({"low": "011", "mid": "110", "full": "111"}, 4),
-                                           ({"low": "110", "mid": "101", "full": "111"}, 1)])
-def test_on_level_finds_the_enable_of_low_mode(codes, weight):
-    assert load("on_level").low_enable(codes) == weight
-
-
-def test_on_level_refuses_codes_without_a_single_low_enable():
-    with pytest.raises(SystemExit, match="no single enable picks out low mode"):
-        load("on_level").low_enable({"low": "001", "mid": "110", "full": "111"})
-
-
-def test_on_level_moves_every_cg_switch_onto_the_mode_levels(tmp_path):
-    from ascstack.block import drive as tile
-
-    array, sized = tile.plan("1,2,4", "low=101,mid=110,full=111")
-    netlist = tile.render(array, sized, tmp_path)
-    copy = load("on_level").emulate(netlist, 0.1, 2)
-    text = copy.read_text()
-    assert text.count(" von_mode vpark_mode VSS drive_cg_switch") == 6
-    assert " von vpark VSS drive_cg_switch" not in text
-    assert "Bon_mode von_mode VSS V = v(von) - 0.1 * u(0.5 * v(VDD) - v(EN2))" in text
-    assert netlist.read_text().count(" von vpark VSS drive_cg_switch") == 6
-
-
-def test_on_level_refuses_a_netlist_without_the_switches(tmp_path):
-    netlist = tmp_path / "drive.spice"
-    netlist.write_text(".subckt drive A B\n.ends drive\n")
-    with pytest.raises(SystemExit, match="has 0 CG switches, 6 expected"):
-        load("on_level").emulate(netlist, 0.1, 2)

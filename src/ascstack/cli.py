@@ -282,15 +282,20 @@ def block():
               help="CS fingers of the replica that sets the on and park levels; fewer raise both (default: 4)")
 @click.option("--shares", default=None, help="CS current of a mode against full mode's, e.g. low=0.85 "
               "(default: low=0.78,mid=0.88)")
+@click.option("--low-step", type=float, default=None,
+              help="low mode's on and park levels under the others', as a share of the replica's CG "
+              "gate-source voltage (default: 0.16)")
+@click.option("--gate-resistance", default=None, help="bias feed of each CS gate, e.g. 2k (default: 1 kohm)")
 @click.option("--kit", default=KIT, show_default=True, help="process kit")
 @click.option("--build", default="build", show_default=True, type=click.Path(file_okay=False))
-def drive(weights, modes, drain_load, cg_bypass, replica_fingers, shares, kit, build):
+def drive(weights, modes, drain_load, cg_bypass, replica_fingers, shares, low_step, gate_resistance, kit, build):
     """The multimode differential cascode driver: schematic netlist."""
     from ascstack.block import drive as tile
 
     try:
         _check_kit(kit)
-        array, bias = tile.plan(weights, modes, *_design_options(drain_load, cg_bypass), replica_fingers, shares)
+        array, bias = tile.plan(weights, modes, **_design_options(drain_load, cg_bypass, replica_fingers, shares,
+                                                                  low_step, gate_resistance))
     except DesignError as error:
         _fail(str(error))
     spice = tile.render(array, bias, build)
@@ -301,16 +306,19 @@ def drive(weights, modes, drain_load, cg_bypass, replica_fingers, shares, kit, b
                    f"{bias.mode_current(name) * 1e3:6.2f} mA")
 
 
-def _design_options(drain_load, cg_bypass):
-    """--drain-load in ohm and --cg-bypass in farads, each None when not given."""
+def _design_options(drain_load, cg_bypass, replica_fingers, shares, low_step, gate_resistance):
+    """The design options of block drive as tile.plan takes them, each None when not given."""
     from ascstack.prim import cmim, rppd
 
-    try:
-        ohms = None if drain_load is None else rppd.parse_value(drain_load)
-    except DesignError as error:
-        raise DesignError(f"--drain-load: {error}") from None
+    def ohms(text, option):
+        try:
+            return None if text is None else rppd.parse_value(text)
+        except DesignError as error:
+            raise DesignError(f"{option}: {error}") from None
+
     farads = None if cg_bypass is None else cmim.capacitance_f(cg_bypass, "--cg-bypass")
-    return ohms, farads
+    return dict(drain_load=ohms(drain_load, "--drain-load"), cg_bypass=farads, replica_fingers=replica_fingers,
+                shares_text=shares, low_step=low_step, gate_resistance=ohms(gate_resistance, "--gate-resistance"))
 
 
 @main.group()
@@ -334,11 +342,13 @@ def sim():
 @click.option("--cg-bypass", default=None, help="as for block drive")
 @click.option("--replica-fingers", type=int, default=None, help="as for block drive")
 @click.option("--shares", default=None, help="as for block drive")
+@click.option("--low-step", type=float, default=None, help="as for block drive")
+@click.option("--gate-resistance", default=None, help="as for block drive")
 @click.option("--kit", default=KIT, show_default=True, help="process kit")
 @click.option("--build", default="build", show_default=True, type=click.Path(file_okay=False))
 @click.option("--out", default=None, type=click.Path(file_okay=False), help="results folder (default: BUILD/sim)")
-def sim_drive(bench_names, corners, mc, jobs, extracted, modes, drain_load, cg_bypass, replica_fingers, shares, kit,
-              build, out):
+def sim_drive(bench_names, corners, mc, jobs, extracted, modes, drain_load, cg_bypass, replica_fingers, shares,
+              low_step, gate_resistance, kit, build, out):
     """Run the drive benches over corners and mismatch samples.
 
     Each bench runs once at every corner without mismatch, and MC more times at
@@ -373,8 +383,8 @@ def sim_drive(bench_names, corners, mc, jobs, extracted, modes, drain_load, cg_b
         plots = runner.load_plots() if any(bench.name in runner.PLOTTED for bench in benches) else None
         if shutil.which("ngspice") is None:
             raise runner.SimError("ngspice is not on PATH")
-        array, bias = tile.plan(DEFAULT_CELLS, modes, *_design_options(drain_load, cg_bypass), replica_fingers,
-                                shares)
+        array, bias = tile.plan(DEFAULT_CELLS, modes, **_design_options(drain_load, cg_bypass, replica_fingers,
+                                                                         shares, low_step, gate_resistance))
     except (runner.SimError, DesignError) as error:
         _fail(str(error))
 

@@ -48,14 +48,17 @@ def parse_shares(text):
     return shares
 
 
-def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fingers=None, shares_text=None):
+def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fingers=None, shares_text=None,
+         low_step=None, gate_resistance=None):
     """The array and the bias of the tile, or DesignError before anything is written.
 
     drain_load (ohm) re-sizes the output match for that drain load, cg_bypass
     (F) draws each CG gate's bypass at that capacitance, replica_fingers
-    sets the replica's CS fingers, which move the on and park levels, and
+    sets the replica's CS fingers, which move the on and park levels,
     shares_text (low=0.85,mid=0.9) sets the CS current of those modes against
-    full mode's.
+    full mode's, low_step takes low mode's on and park levels that share of
+    the replica's CG gate-source voltage under the others', and
+    gate_resistance (ohm) sizes each CS gate's bias feed.
     """
     weights = parse_weights(weights_text)
     modes = mode_table.parse_modes(modes_text, weights)
@@ -74,6 +77,15 @@ def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fing
         bias.replica_cs_fingers = replica_fingers
     if shares_text is not None:
         bias.shares = {**bias.shares, **parse_shares(shares_text)}
+    if low_step is not None:
+        if isinstance(low_step, bool) or not isinstance(low_step, (int, float)) or not math.isfinite(low_step):
+            raise DesignError(f"low step {low_step!r} is not a number")
+        bias.low_step = float(low_step)
+    if gate_resistance is not None:
+        if isinstance(gate_resistance, bool) or not isinstance(gate_resistance, (int, float)) \
+                or not math.isfinite(gate_resistance) or gate_resistance <= 0:
+            raise DesignError(f"gate resistance {gate_resistance!r} ohm is not a positive resistance")
+        bias.gate_resistance = float(gate_resistance)
     array = array_generator.Array(
         name=ARRAY_NAME,
         weights=weights,
@@ -84,6 +96,9 @@ def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fing
     )
     array_generator.validate(array)
     bias.legs
+    bias.ladder
+    bias.low_select
+    bias.gate_resistor
     bias.series_cap = matches(bias)[0].series_cmim
     return array, bias
 
@@ -92,6 +107,18 @@ def codes(array, modes):
     order = sorted(array.weights, reverse=True)
     return {name: "".join("1" if weight in cells else "0" for weight in order) for name, cells in modes.items()}
 
+
+# Crossings of the operating range that lie in no corner: slow and cold, fast
+# and hot at low supply, both processes hot at high supply, and the passives
+# that move the constant-gm current furthest against each process.
+CROSSINGS = (
+    dict(name="ss_cold", process="ss", vdd=3.0, temp=-40),
+    dict(name="ff_hot_low", process="ff", vdd=3.0, temp=85),
+    dict(name="ss_hot_high", process="ss", vdd=3.6, temp=85),
+    dict(name="ff_hot_high", process="ff", vdd=3.6, temp=85),
+    dict(name="least_current", process="ff", vdd=3.0, temp=-40, res="wcs", cap="wcs"),
+    dict(name="most_current", process="ss", vdd=3.6, temp=85, res="bcs", cap="bcs"),
+)
 
 # Power-up bench: the supply edge and how long each case runs after it
 RAMP_EDGE = 10e-6
@@ -300,5 +327,5 @@ def render(array, bias, build):
     return netlist.render(
         "drive.spice.j2", Path(build) / "spice" / "drive.spice",
         b=bias, array_netlist=array_text, array_name=array.core, weights=sorted(array.weights),
-        legs=bias.legs, divider=bias.divider, gate_resistor=bias.gate_resistor,
-        codes=codes(array, bias.modes))
+        legs=bias.legs, divider=bias.divider, gate_resistor=bias.gate_resistor, ladder=bias.ladder,
+        select=bias.low_select, codes=codes(array, bias.modes), zip=zip)

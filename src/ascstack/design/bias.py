@@ -196,9 +196,17 @@ class Bias:
     switch_p: Mos = Mos(2 * UM, 0.5 * UM, 1, "sg13_hv_pmos")
     switch_n: Mos = Mos(2 * UM, 0.6 * UM, 1)
 
-    # park ladder: an eighth of the reference current over one rppd
-    park_feed: Mos = Mos(4 * UM, 1 * UM, 1, "sg13_hv_pmos")
-    park_step: float = 0.45
+    # Level ladder: rppd across the replica's CG, from its gate down to its
+    # mid node, so that every tap is a fixed fraction of the replica's CG
+    # gate-source voltage and tracks the CS knee. The park tap sits
+    # park_ratio of that voltage over the mid node, and low mode takes both
+    # levels low_step of it lower, selected by the enable that singles it out.
+    ladder_total: float = 140e3
+    ladder_width: float = 0.5 * UM
+    park_ratio: float = 0.32
+    low_step: float = 0.16
+    level_switch: Mos = Mos(2 * UM, 0.5 * UM, 1, "sg13_hv_pmos")
+    park_switch: Mos = Mos(2 * UM, 0.6 * UM, 1)
 
     # The replica's CS fingers. At 4 the replica runs at a quarter of the
     # array's density, which puts its mid node, and with it the on and park
@@ -279,9 +287,32 @@ class Bias:
 
     # levels
     @property
-    def park_resistor(self):
-        current = I_REF * self.park_feed.w / self.ref_pmos.w
-        return Rppd(1 * UM / 2, rppd_length(1 * UM / 2, self.park_step / current))
+    def ladder_fractions(self):
+        """Share of the ladder's voltage in each segment, from the replica's gate down."""
+        low, park = self.low_step, self.park_ratio
+        if not 0 < park < 1:
+            raise DesignError(f"park ratio {park!r} must lie between 0 and 1")
+        if not 0 < low < park:
+            raise DesignError(f"low step {low!r} must lie above 0 and under the park ratio {park:g}")
+        if low >= 1 - park:
+            raise DesignError(f"a low step of {low:g} puts low mode's on level under the park level")
+        return [low, 1 - park - low, low, park - low]
+
+    @property
+    def ladder(self):
+        """The ladder's rppd segments: replica gate, low on tap, park tap, low park tap, mid node."""
+        width = self.ladder_width
+        return [Rppd(width, rppd_length(width, share * self.ladder_total)) for share in self.ladder_fractions]
+
+    @property
+    def low_select(self):
+        """The enable that is on or off in low mode alone, and its state there."""
+        others = [cells for name, cells in self.modes.items() if name != "low"]
+        for weight in sorted({weight for cells in self.modes.values() for weight in cells} | {1, 2, 4}):
+            state = weight in self.modes["low"]
+            if all((weight in cells) != state for cells in others):
+                return weight, state
+        raise DesignError("no enable is on or off in low mode alone, so low mode cannot select its own on level")
 
     @property
     def divider(self):

@@ -54,6 +54,10 @@ let {{ name }}_supply_ma = -i(Vsup) * 1e3
 let {{ name }}_von = v(xdut.von)
 let {{ name }}_vpark = v(xdut.vpark)
 let {{ name }}_mid = v(xdut.mid_p)
+let {{ name }}_vrep = v(xdut.vrep)
+let {{ name }}_vmid_replica = v(xdut.vmid_replica)
+* mid node over the CS's saturation voltage, where the small-signal gain is taken
+let {{ name }}_cs_headroom = v(xdut.mid_p) - @n.xdut.xarray_p.xcs1.nsg13_hv_nmos[vdss]
 let share_p = {{ name }}_parked_p / {{ name }}_cs_p
 let share_n = {{ name }}_parked_n / {{ name }}_cs_n
 let {{ name }}_fraction = (share_p + share_n + abs(share_p - share_n)) / 2
@@ -62,6 +66,9 @@ echo "{{ name }}_supply_ma = $&{{ name }}_supply_ma"
 echo "{{ name }}_von_v = $&{{ name }}_von"
 echo "{{ name }}_vpark_v = $&{{ name }}_vpark"
 echo "{{ name }}_mid_v = $&{{ name }}_mid"
+echo "{{ name }}_vrep_v = $&{{ name }}_vrep"
+echo "{{ name }}_vmid_replica_v = $&{{ name }}_vmid_replica"
+echo "{{ name }}_cs_headroom_v = $&{{ name }}_cs_headroom"
 echo "{{ name }}_parked_fraction = $&{{ name }}_fraction"
 {%- if parked[name] %}
 

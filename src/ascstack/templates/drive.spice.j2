@@ -63,21 +63,31 @@ xleg{{ weight }}_switch leg{{ weight }} en{{ weight }}_div VSS VSS {{ b.leg_swit
 {%- endfor %}
 xmirror psum psum VDD VDD {{ b.mirror_pmos.spice }}
 xmirror_bias vbias psum VDD VDD {{ b.mirror_pmos.spice }}
-xmirror_replica von psum VDD VDD {{ b.mirror_pmos.spice }}
+xmirror_replica vrep psum VDD VDD {{ b.mirror_pmos.spice }}
 
 * CS bias diode, one CS finger
 xbias vbias vbias VSS VSS {{ b.bias_diode.spice }}
 xbias_bypass vbias VSS {{ b.cmim_unit.spice }}
 
 * replica of one cascode unit: on level and mid node
-xreplica_cg von von vmid_replica VSS {{ b.replica_cg.spice }}
+xreplica_cg vrep vrep vmid_replica VSS {{ b.replica_cg.spice }}
 {%- for index in range(b.replica_cs_fingers) %}
 xreplica_cs{{ index + 1 }} vmid_replica vmid_replica VSS VSS {{ b.bias_diode.spice }}
 {%- endfor %}
 
-* park level, a fixed step over the replica's mid node
-xpark_feed vpark vp VDD VDD {{ b.park_feed.spice }}
-xpark_step vpark vmid_replica VSS {{ b.park_resistor.spice }}
+* level ladder across the replica's CG
+{%- for top, bottom in zip(["vrep", "von_low", "vpark_rest", "vpark_low"], ["von_low", "vpark_rest", "vpark_low", "vmid_replica"]) %}
+xladder{{ loop.index }} {{ top }} {{ bottom }} VSS {{ ladder[loop.index0].spice }}
+{%- endfor %}
+
+* low mode's levels, selected by EN{{ select[0] }}
+xinv_select en{{ select[0] }}_b en{{ select[0] }}_bb vr VSS drive_inverter
+{%- set low = "en" ~ select[0] ~ ("_bb" if select[1] else "_b") %}
+{%- set rest = "en" ~ select[0] ~ ("_b" if select[1] else "_bb") %}
+xon_rest von {{ low }} vrep vrep {{ b.level_switch.spice }}
+xon_low von {{ rest }} von_low vrep {{ b.level_switch.spice }}
+xpark_rest vpark {{ rest }} vpark_rest VSS {{ b.park_switch.spice }}
+xpark_low vpark {{ low }} vpark_low VSS {{ b.park_switch.spice }}
 
 {%- for side in ("p", "n") %}
 {%- set upper = side | upper %}
