@@ -32,13 +32,13 @@ def test_reference_design_current_is_under_the_square_law():
     assert sizing.I_REF < design().reference_square_law
 
 
-# Legs for low = 101, mid = 110, full = 111 at shares 0.78, 0.88, 1:
+# Legs for low = 101, mid = 110, full = 111 at shares 0.84, 0.88, 1:
 #   EN4 is on in every mode, so it has no leg
-#   EN1 = full - mid = 0.12, EN2 = full - low = 0.22, base = 1 - 0.34 = 0.66
+#   EN1 = full - mid = 0.12, EN2 = full - low = 0.16, base = 1 - 0.28 = 0.72
 def test_legs_by_hand():
     base, legs = solve_legs(MODES, sizing.MODE_SHARE)
-    assert base == pytest.approx(0.66)
-    assert legs == {1: pytest.approx(0.12), 2: pytest.approx(0.22)}
+    assert base == pytest.approx(0.72)
+    assert legs == {1: pytest.approx(0.12), 2: pytest.approx(0.16)}
 
 
 def test_legs_refuse_a_negative_leg():
@@ -59,7 +59,7 @@ def test_mode_currents_follow_the_shares():
     full = tile.mode_current("full")
     assert full == pytest.approx(22e-3, rel=2e-3)
     assert tile.mode_current("mid") / full == pytest.approx(0.88, rel=2e-3)
-    assert tile.mode_current("low") / full == pytest.approx(0.78, rel=2e-3)
+    assert tile.mode_current("low") / full == pytest.approx(0.84, rel=2e-3)
 
 
 def test_bias_diode_is_one_cs_finger_and_sets_the_ratio():

@@ -177,24 +177,26 @@ def test_drain_load_resizes_the_output_match(tmp_path):
     from ascstack.design import match
     from ascstack.design.bias import square_cmim
 
-    result, build = run(tmp_path, "--drain-load", "51", "--cg-bypass", "0.5p")
+    result, build = run(tmp_path, "--drain-load", "58", "--cg-bypass", "0.75p")
     assert result.exit_code == 0, result.output
     netlist = (build / "spice" / "drive.spice").read_text()
     parts = (build / "spice" / "bench_parts.spice").read_text()
-    sized = match.output_match(r_drain=51)
+    sized = match.output_match(r_drain=58)
     assert f"xcout_p OUTP LOADP {square_cmim(sized.c_series).spice}" in netlist
     assert sized.shunt_inductor.subckt() in parts
-    bypass = square_cmim(0.5e-12)
-    assert bypass.farads == pytest.approx(0.5e-12, rel=0.01)
+    bypass = square_cmim(0.75e-12)
+    assert bypass.farads == pytest.approx(0.75e-12, rel=0.01)
     assert netlist.count(f"VSS {bypass.spice}") == 6
 
 
-def test_defaults_keep_the_80_ohm_match_and_1_pf_bypass(tmp_path):
+# the study's point: 51 ohm, 0.5 pF, two replica fingers, low step 0.18 and low share 0.84
+def test_defaults_are_the_large_signal_study_point(tmp_path):
     _, plain = run(tmp_path / "plain")
-    _, given = run(tmp_path / "given", "--drain-load", "80")
+    _, given = run(tmp_path / "given", "--drain-load", "51", "--cg-bypass", "0.5p", "--replica-fingers", "2",
+                   "--low-step", "0.18", "--shares", "low=0.84,mid=0.88")
     assert (plain / "spice" / "drive.spice").read_text() == (given / "spice" / "drive.spice").read_text()
     assert (plain / "spice" / "bench_parts.spice").read_text() == (given / "spice" / "bench_parts.spice").read_text()
-    assert "xcg4p_bypass cg4_p VSS cap_cmim w=25.800u l=25.800u" in (plain / "spice" / "drive.spice").read_text()
+    assert "xcg4p_bypass cg4_p VSS cap_cmim w=18.205u l=18.205u" in (plain / "spice" / "drive.spice").read_text()
 
 
 @pytest.mark.parametrize("farads", [0.0, -1e-12, float("nan")])

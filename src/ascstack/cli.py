@@ -276,15 +276,15 @@ def block():
 @click.option("--modes", default=DEFAULT_MODES, show_default=True,
               help="enable code of each mode, read as EN4 EN2 EN1")
 @click.option("--drain-load", default=None, help="drain load of one side that the output match is sized for, "
-              "e.g. 48 (default: 80 ohm)")
-@click.option("--cg-bypass", default=None, help="bypass capacitor of each CG gate, e.g. 0.5p (default: 1 pF)")
+              "e.g. 48 (default: 51 ohm)")
+@click.option("--cg-bypass", default=None, help="bypass capacitor of each CG gate, e.g. 0.75p (default: 0.5 pF)")
 @click.option("--replica-fingers", type=int, default=None,
-              help="CS fingers of the replica that sets the on and park levels; fewer raise both (default: 4)")
+              help="CS fingers of the replica that sets the on and park levels; fewer raise both (default: 2)")
 @click.option("--shares", default=None, help="CS current of a mode against full mode's, e.g. low=0.85 "
-              "(default: low=0.78,mid=0.88)")
+              "(default: low=0.84,mid=0.88)")
 @click.option("--low-step", type=float, default=None,
               help="low mode's on and park levels under the others', as a share of the replica's CG "
-              "gate-source voltage (default: 0.16)")
+              "gate-source voltage (default: 0.18)")
 @click.option("--gate-resistance", default=None, help="bias feed of each CS gate, e.g. 2k (default: 1 kohm)")
 @click.option("--kit", default=KIT, show_default=True, help="process kit")
 @click.option("--build", default="build", show_default=True, type=click.Path(file_okay=False))

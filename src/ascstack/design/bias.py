@@ -37,10 +37,10 @@ I_REF = 94.9e-6
 MODE_NAMES = ("full", "mid", "low")
 
 # Relative CS current of each mode, full = 1. S21 falls with the current (gm
-# goes with about its root) and a little more with fewer CG units on, and at
-# 0.70 the low mode sat 2.0 dB under full, on the spread row, in a scratch
-# .sp run, so it draws 78 % and gives up part of the DC saving.
-MODE_SHARE = {"full": 1.0, "mid": 0.88, "low": 0.78}
+# goes with about its root), with fewer CG units on and with low mode's lower
+# on level. The large-signal study (study/large_signal, attempt 7) set low
+# mode at 84 % to hold the spread at slow, at the cost of DC saving.
+MODE_SHARE = {"full": 1.0, "mid": 0.88, "low": 0.84}
 
 
 @dataclass(frozen=True)
@@ -204,25 +204,25 @@ class Bias:
     ladder_total: float = 140e3
     ladder_width: float = 0.5 * UM
     park_ratio: float = 0.32
-    low_step: float = 0.16
+    low_step: float = 0.18
     level_switch: Mos = Mos(2 * UM, 0.5 * UM, 1, "sg13_hv_pmos")
     park_switch: Mos = Mos(2 * UM, 0.6 * UM, 1)
 
-    # The replica's CS fingers. At 4 the replica runs at a quarter of the
-    # array's density, which puts its mid node, and with it the on and park
-    # levels, about half an overdrive under the CS gate. Fewer fingers raise
+    # The replica's CS fingers. At 2 the replica runs at half the array's
+    # density, which puts its mid node, and with it the on and park levels,
+    # about a third of an overdrive under the CS gate. Fewer fingers raise
     # both levels.
-    replica_cs_fingers: int = 4
+    replica_cs_fingers: int = 2
 
     # Planned drain load of one side (design review DR-9) and the CG's
     # saturation voltage, which set the expected drain peak of a mode.
-    drain_load: float = 80.0
+    drain_load: float = 51.0
     cg_knee: float = 0.3
 
     # CS gates and capacitors
     gate_resistance: float = 1e3
     cmim_unit: Cmim = Cmim(25.8 * UM, 25.8 * UM)
-    cg_bypass: Cmim = Cmim(25.8 * UM, 25.8 * UM)
+    cg_bypass: Cmim = square_cmim(0.5e-12)
     series_cap: Cmim = Cmim(31.6 * UM, 31.6 * UM)
     input_units: int = 2
     vdd_units: int = 8
