@@ -49,3 +49,64 @@ Per-step times are read from the tools' own timings in that log.
      - 50
      - 22.0 (whole clean-clone run with the study's design options; in it the unit tests took
        191 s for 1051 tests, the driver's spec check 535 s and its faults 503 s)
+
+Area budget
+===========
+
+The driver is not laid out, so its area row (30000 um2, inductors excluded)
+is held against this budget until the layout gives ``drive.area_um2``. The
+plan's figures are estimates. Where the schematic now fixes a part, the
+drawn area of that part comes from the project's own generators:
+``ascstack prim cmim --c C --split 1 --report`` for each capacitor size and
+``ascstack prim rppd --values 25.2k,70k,25.2k,19.6k --width 0.5u --report``
+for the level ladder. The arrays, rings, devices and straps keep the plan's
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Plan (um2)
+     - Schematic now (um2)
+   * - two cell arrays, 7 units each
+     - 4500
+     - 4500 (plan)
+   * - ptap rings around the arrays and the tile
+     - 1500
+     - 1500 (plan)
+   * - CG bypass
+     - 4300 (6 x 1 pF)
+     - 2259 (6 x 0.5 pF at 376.6 um2)
+   * - VDD bypass, 8 pF
+     - 5700
+     - 5817 (8 x 1 pF at 727.1 um2)
+   * - input coupling, 2 x 2 pF
+     - 2900
+     - 2908 (4 x 1 pF)
+   * - bias node bypass, 1 pF
+     - not listed
+     - 727
+   * - output series capacitors of the match
+     - 2200 (2 x 1.5 pF)
+     - 4999 (2 x 3.58 pF at 2499.5 um2, for the 51 ohm drain load)
+   * - reference with start-up, replica, ladders and mirror legs
+     - 2000
+     - 2182 (the level ladder draws 250.3 um2 where the park resistor drew 68.6 um2)
+   * - enable dividers, internal switch rail and CG switches
+     - 600
+     - 600 (plan; the four level switches and one inverter are 2 um devices)
+   * - straps, routing, spacing
+     - 6000
+     - 6000 (plan)
+   * - total
+     - 29700
+     - 31492
+
+The budget is 1492 um2 (5 %) over the row. The drain load of the
+large-signal study is most of it: the output match reaches 51 ohm only with
+3.58 pF in series, where 80 ohm took 1.34 pF, and 47 ohm would take 8.8 pF
+(12280 um2 for both sides). The smaller CG bypass gives back 2041 um2 of
+that. The plan names the VDD bypass as the first lever, to be set by
+simulation, and no bench has a supply path that could set it yet. At 5 pF
+the budget would be 29311 um2. Until such a bench sizes it, the area row
+stays listed in ``signoff/pending`` with this figure.

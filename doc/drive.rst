@@ -72,14 +72,15 @@ written.
    * - low
      - 101
      - 5
-     - 17.2
+     - 18.5
 
-The low mode draws 78 % of the full-mode CS current and the mid mode 88 %.
-S21 falls with the current, since gm goes with about its root, and a little
-more with fewer CG units on. The S-parameters section gives the spread that
-this leaves. The CG on level
-follows the mode current through the replica (see below). An on level that is
-programmed per mode on its own is not built.
+The low mode draws 84 % of the full-mode CS current and the mid mode 88 %.
+Low mode also takes its own, lower CG on level and park level from the level
+ladder (see Bias), which brings its CS knee, and so its OCP1dB, about 4 dB
+under full mode's. S21 falls with the current, since gm goes with about its
+root, with fewer CG units on and with the lower on level. The codes, the
+currents and the on levels were chosen by the large-signal study
+(``study/large_signal``), and Large signal below gives what they do.
 
 Bias
 ----
@@ -96,7 +97,7 @@ turns off once VN is up.
 **Mode legs.** NMOS legs on VN copy I_REF into a PMOS mirror (160/1 um). A
 base leg is always on, and each enable that changes between the modes gets a
 leg of its own, switched by an NMOS in its source whose gate is the divided
-enable. For the mode table above the legs are 2.73, 0.50 and 0.91 times
+enable. For the mode table above the legs are 2.98, 0.50 and 0.66 times
 I_REF (base, EN1, EN2). EN4 is on in every mode and has no leg. The sizing
 solves the legs from the codes and refuses codes that would need a negative
 leg. In full mode the mirror hands 393 uA to the CS bias diode and the same
@@ -107,14 +108,47 @@ of 560 um per side runs at 56 times its current. It is bypassed by 1 pF and
 feeds each CS gate through 1 kohm of ``rppd``, which is also the input
 shunt that the low-Q input match takes.
 
-**Replica and levels.** The on level is the gate of a diode-connected CG
-replica (14/0.6 um, the CG unit's current density in full mode) that sits on
-four diode-connected CS fingers in parallel. Those run at a quarter of the
-array's CS density, so the replica's mid node sits about half an overdrive
-under the CS gate, and the array's mid node follows it (Vt + Vov/2 rather
-than a fraction of VDD). The park level is 0.45 V above the replica's mid
-node, from an eighth of I_REF through 37.9 kohm of ``rppd`` (0.5 x 74.4 um). A parked CG then
-sits near 0.45 V gate-source, under its threshold at every corner.
+**Replica and levels.** The on level of full and mid mode is the gate
+(``vrep``) of a diode-connected CG replica (14/0.6 um, the CG unit's current
+density in full mode) that sits on two diode-connected CS fingers in
+parallel. Those run at half the array's CS density, so the replica's mid node
+sits about a third of an overdrive under the CS gate, and the array's mid
+node follows it. A level ladder of ``rppd`` (140 kohm, 0.5 um wide) hangs
+across the replica's CG from ``vrep`` down to its mid node, so each tap is a
+fixed share of the replica CG's gate-source voltage, which tracks the CS
+knee over process and temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap
+     - Share of vrep - vmid_replica
+     - Segment above it
+     - Serves
+   * - ``von_low``
+     - 0.18 under ``vrep``
+     - 25.2 kohm (0.5 x 49.35 um)
+     - on level, low mode
+   * - ``vpark_rest``
+     - 0.32 over ``vmid_replica``
+     - 70.0 kohm (0.5 x 137.57 um)
+     - park level, mid mode
+   * - ``vpark_low``
+     - 0.14 over ``vmid_replica``
+     - 25.2 kohm (0.5 x 49.35 um), with 19.6 kohm (0.5 x 38.32 um) under it
+     - park level, low mode
+
+EN2 is off in low mode alone, so its inverted enable (``en2_b``) and a
+second rail inverter (``en2_bb``) select the levels. Two PMOS switches
+(2/0.5 um, well on ``vrep``) hand ``vrep`` or ``von_low`` to the on level
+``von``, and two NMOS switches (2/0.6 um) hand ``vpark_rest`` or
+``vpark_low`` to the park level ``vpark``. The sizing finds the enable that
+singles out low mode from the codes and refuses codes that have none. The
+park level moves with low mode's lower mid node, so a parked CG sits at about
+0.3 of the replica CG's gate-source voltage in every mode, under its
+threshold. ``tests/test_drive_levels.py`` runs the op bench at the three
+corners and the six crossings of the operating range and holds every tap at
+its share within 0.01.
 
 **Enables and switches.** Each enable is divided by 15 kohm over 35 kohm of
 ``rppd`` (0.70), so an enable at 3.6 V reaches a gate at 2.52 V and one at
@@ -123,13 +157,13 @@ diode-connected NMOS (80/1 um) on one reference current, which gave 2.56 V to
 3.09 V over tt, ss and ff from -40 C to 85 C at 3.0 V and 3.6 V in a scratch
 run of the rail alone. Each CG gate has a PMOS switch to the on level, with
 its well on the on level, and an NMOS switch to the park level, both driven by
-the inverted enable, and a 1 pF bypass to VSS.
+the inverted enable, and a 0.5 pF bypass to VSS.
 
-**Capacitors.** Every capacitor is ``cap_cmim`` in units of 25.8 x 25.8 um
-(1.0 pF): 2 pF of input coupling per side, 1 pF on the bias node, 1 pF on each
-of the six CG gates and 8 pF across the supply. The series capacitors of the
-output match are 31.6 x 31.6 um (1.5 pF) each, a first value that the match
-sizing will replace.
+**Capacitors.** Every capacitor is ``cap_cmim``. Units of 25.8 x 25.8 um
+(1.0 pF) make 2 pF of input coupling per side, 1 pF on the bias node and 8 pF
+across the supply. Each of the six CG gates has 0.5 pF (18.205 x 18.205 um).
+The series capacitors of the output match are 48.79 x 48.79 um (3.58 pF),
+as the match sizing gives them for the 51 ohm drain load.
 
 Power-up
 --------

@@ -70,16 +70,16 @@ def test_within_holds_one_percent_and_one_degree():
 # output match
 
 @pytest.mark.parametrize("drain_admittance", [match.DRAIN_ADMITTANCE, complex(1.5e-3, 3.9e-3)])
-def test_output_match_gives_80_ohm_in_ngspice(drain_admittance, tmp_path):
+def test_output_match_gives_the_drain_load_in_ngspice(drain_admittance, tmp_path):
     sized = output_match(drain_admittance)
     seen = ac_at(output_deck(sized, drain_admittance), "drain", tmp_path)
-    assert within(seen, 80), f"{abs(seen):.2f} ohm at {math.degrees(cmath.phase(seen)):.2f} deg"
+    assert within(seen, match.DRAIN_R), f"{abs(seen):.2f} ohm at {math.degrees(cmath.phase(seen)):.2f} deg"
     assert seen == pytest.approx(sized.drain_impedance(), rel=1e-4)
 
 
 def test_output_network_loss_against_ngspice(tmp_path):
     # 1 A into the drain: the tile's own G_d || C_d takes v * Y_d, the network the rest
-    sized = output_match()
+    sized = output_match(r_drain=80)
     voltages = voltages_at(output_deck(sized, match.DRAIN_ADMITTANCE), "drain", ["drain", "load"], tmp_path)
     drain, load = voltages["drain"], voltages["load"]
     into_network = (drain * (1 - drain * match.DRAIN_ADMITTANCE).conjugate()).real
@@ -106,7 +106,7 @@ def test_output_check_catches_a_match_sized_without_the_drain_capacitance(tmp_pa
     # design review DR-9: sized for the drain's conductance alone
     sized = output_match(complex(match.DRAIN_ADMITTANCE.real, 0))
     seen = ac_at(output_deck(sized, match.DRAIN_ADMITTANCE), "drain", tmp_path)
-    assert not within(seen, 80)
+    assert not within(seen, match.DRAIN_R)
 
 
 # The hand calculations below are worked for these admittances, an earlier
@@ -129,7 +129,7 @@ def test_output_match_ideal_against_hand_calculation():
     branch = reactance / (50 ** 2 + reactance ** 2)
     shunt = 1 / (OMEGA * (7.2e-3 + branch - 1 / (OMEGA * choke.inductance)))
 
-    sized = output_match(HAND_DRAIN, choke, q_shunt=math.inf, c_end=0)
+    sized = output_match(HAND_DRAIN, choke, r_drain=80, q_shunt=math.inf, c_end=0)
     assert sized.c_series == pytest.approx(1 / (OMEGA * reactance), rel=1e-9)
     assert sized.shunt_target == pytest.approx(shunt, rel=1e-9)
     assert sized.c_series == pytest.approx(1.539e-12, rel=1e-3)
@@ -185,8 +185,8 @@ def test_choke_either_side_of_the_edge():
     assert small.inductance == pytest.approx(3.70e-9, rel=1e-3)
     assert large.inductance == pytest.approx(5.00e-9, rel=1e-3)
     with pytest.raises(DesignError, match="no series C and shunt inductor"):
-        output_match(HAND_DRAIN, choke=small, q_shunt=math.inf, c_end=0)
-    sized = output_match(HAND_DRAIN, choke=large, q_shunt=math.inf, c_end=0)
+        output_match(HAND_DRAIN, choke=small, r_drain=80, q_shunt=math.inf, c_end=0)
+    sized = output_match(HAND_DRAIN, choke=large, r_drain=80, q_shunt=math.inf, c_end=0)
     assert sized.shunt_target == pytest.approx(1 / (OMEGA * (17.058e-3 - 1 / (OMEGA * large.inductance))), rel=1e-3)
 
 
@@ -288,7 +288,7 @@ def test_entry_point_prints_both_tables(capsys):
         assert name in printed
     drain = float(re.search(r"impedance at the drain, fitted spirals\n     - ([0-9.]+) ohm", printed).group(1))
     source = float(re.search(r"impedance at the source, fitted spirals\n     - ([0-9.]+) ohm", printed).group(1))
-    assert drain == pytest.approx(80, rel=0.01) and source == pytest.approx(50, rel=0.01)
+    assert drain == pytest.approx(match.DRAIN_R, rel=0.01) and source == pytest.approx(50, rel=0.01)
 
 
 def test_entry_point_prints_the_subcircuits(capsys):
@@ -300,3 +300,9 @@ def test_entry_point_prints_the_subcircuits(capsys):
 def test_results_are_records():
     assert isinstance(output_match(), OutputMatch)
     assert isinstance(input_match(), InputMatch)
+
+
+def test_match_default_is_the_tile_default():
+    from ascstack.design.bias import Bias
+
+    assert match.DRAIN_R == Bias(modes={"low": {4, 1}, "mid": {4, 2}, "full": {4, 2, 1}}).drain_load

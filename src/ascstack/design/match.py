@@ -26,9 +26,10 @@ from ascstack.design.inductor import (FREQUENCY, Inductor, check_end_capacitance
 DRAIN_ADMITTANCE = complex(0.833e-3, 7.221e-3)
 PIN_ADMITTANCE = complex(0.893e-3, 13.983e-3)
 
-# Half the 100 ohm differential load, and the drain load of design review DR-9
+# Half the 100 ohm differential load, and the drain load that the large-signal
+# study chose (study/large_signal), the tile's default
 LOAD_R = 50.0
-DRAIN_R = 80.0
+DRAIN_R = 51.0
 SOURCE_R = 50.0
 
 CHOKE_L = 10e-9

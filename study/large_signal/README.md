@@ -59,6 +59,9 @@ held its nominal value). Before any sweep, no load closes both.
 
 ## Runs
 
+Attempts 1 to 5 ran on commit 8e2257d, before the level ladder was drawn,
+and `git checkout 8e2257d` gives back the tile and the scripts that made
+them (attempt 5 used a study script, on_level.py, that the ladder replaced).
 Each run is made by `sh study/large_signal/run.sh` (from the project's
 root), which calls `ascstack sim drive --bench pcomp,stress --corners
 slow,fast` with `--drain-load` and `--cg-bypass` for every pair, and
@@ -196,27 +199,104 @@ samples of doc/drive.rst moved the span. Parking the 4-unit cell (low=011) is
 not needed and costs spread and parked current. The DC saving stays near
 21 %.
 
-## Where the study stands
+## The level ladder
 
-The emulation points at a design: 47 ohm, a 0.75 pF bypass, a 2-finger
-replica and low mode's on and park levels about 0.23 V under the others'.
-The step is 0.23 V at every corner here, while the ladder must make it a
-resistor ratio of a voltage that tracks the CS knee (R4-2). The replica's
-on level stands 1.40, 1.50 and 1.30 V over its mid node at typ, slow and fast
-in these runs (full mode at rest), so a tap at 0.164 of that span gives
-0.23 V at typ, 0.25 V at slow and 0.21 V at fast. Whether the larger step at
-slow, which costs spread there, is acceptable is the ladder's first check. That ladder (`plan:drive:on_level_per_mode`) is not built, so the
-schematic keeps its built values (80 ohm, 1 pF, 4 replica fingers) and every
-row stays as listed in `signoff/pending`. Attempts 1 to 4, which use only
-levers that are built, reach 3.98 dB of span with a 2.37 dB spread at best,
-or 3.36 dB with the spread held.
+The emulation points at an on level that low mode chooses for itself, and
+the tile now draws it. An rppd ladder (140 kohm, 0.5 um wide) hangs across
+the replica's CG, from its gate (vrep) down to its mid node, so every tap is
+a fixed fraction of the replica's CG gate-source voltage. That voltage is the
+CG's Vt plus its overdrive, and it tracks the CS knee over process and
+temperature, where the constant-gm current times an rppd would not (R4-2).
+From the top the taps are
 
-Three more costs of the emulated point bear on the next step. At 47 ohm the
-output match's series capacitor is 8.8 pF (76.6 um squares, about 11700 um2
-for both sides against 1800 um2 at 80 ohm), which the 30000 um2 area row
-cannot carry, so the next load line should come from a match that reaches
-47 ohm with a smaller capacitor, or sit nearer 51 ohm (48.8 um squares,
-about 4800 um2 for both) with a smaller bypass. The spread needs margin for
-mismatch, which the input match, still losing 3.3 dB, can give back along
-with S21 at slow. The samples of the sp bench and the crossings are not run
-on any of these cases yet.
+| Tap | Share of vrep - vmid_replica | Level |
+|---|---|---|
+| vrep | 0 | on level, full and mid mode |
+| von_low | low step (0.18) under vrep | on level, low mode |
+| vpark_rest | park ratio (0.32) over vmid_replica | park level, mid mode |
+| vpark_low | 0.32 - 0.18 = 0.14 over vmid_replica | park level, low mode |
+
+EN2 is off in low mode alone with the built codes, so its inverted enable
+and a second inverter on the internal rail drive two PMOS switches (on level,
+well on vrep) and two NMOS switches (park level). The sizing finds the enable
+that singles out low mode from the codes and refuses codes that have none.
+The park level thus moves with low mode's mid node, and the earlier park
+step (an eighth of I_REF through 37.9 kohm) is gone.
+
+With two replica fingers, vrep - vmid_replica is about 1.40, 1.50 and 1.30 V
+at typ, slow and fast, so a low step of 0.164 lowers low mode's levels by
+0.23, 0.25 and 0.21 V. That is the emulation's 0.23 V at typ, with slightly
+more at slow and less at fast. `tests/test_drive_levels.py` runs the op
+bench at typ, slow, fast and the six crossings of the plan (`CROSSINGS` in
+`src/ascstack/block/drive.py`) and holds each tap at its share within 0.01,
+the CS's drain 0.1 V or more over its saturation voltage in every mode (the
+op bench prints `<mode>_cs_headroom_v`, the mid node minus the PSP model's
+vdss of one CS finger), the on level under 3.0 V, and the parked gates'
+gate-source voltage at least 0.25 V under the on gates'.
+
+### Attempt 6: the ladder at 47 and 51 ohm
+
+`sh study/large_signal/run.sh 6 6` ran pcomp, stress and sp at typ, slow and
+fast with a 2-finger replica and a low step of 0.164, at 47 ohm with 0.75 pF
+and at 51 ohm with 0.75 and 0.6 pF, codes and shares as built (low share
+0.78).
+
+| Load, bypass | Corner | Span (dB) | Spread (dB) | S21 min (dB) | OCP1dB full (dBm) | Vds (V) | Vgd (V) | Vgb (V) | mu |
+|---|---|---|---|---|---|---|---|---|---|
+| 47 ohm, 0.75 pF | typ | 4.26 | 1.920 | 12.22 | 13.68 | 2.835 | 2.832 | 2.832 | 1.015 |
+| 47 ohm, 0.75 pF | slow | 4.17 | 2.012 | 10.63 | 12.74 | 2.816 | 2.919 | 2.931 | 1.018 |
+| 47 ohm, 0.75 pF | fast | 4.23 | 1.825 | 13.90 | 14.75 | 3.269 | 3.148 | 2.744 | 1.013 |
+| 51 ohm, 0.75 pF | typ | 4.24 | 1.921 | 12.44 | 13.85 | 2.855 | 2.831 | 2.832 | 1.002 |
+| 51 ohm, 0.75 pF | slow | 4.16 | 2.015 | 10.81 | 12.88 | 2.815 | 2.925 | 2.936 | 1.002 |
+| 51 ohm, 0.75 pF | fast | 4.22 | 1.826 | 14.18 | 14.96 | 3.369 | 3.236 | 2.743 | 1.002 |
+| 51 ohm, 0.6 pF | typ | 4.28 | 1.958 | 12.18 | 13.53 | 2.837 | 2.834 | 2.843 | 1.002 |
+| 51 ohm, 0.6 pF | slow | 4.23 | 2.053 | 10.54 | 12.60 | 2.817 | 2.960 | 2.973 | 1.002 |
+| 51 ohm, 0.6 pF | fast | 4.24 | 1.861 | 13.92 | 14.57 | 3.294 | 3.170 | 2.745 | 1.002 |
+
+The drawn ladder gives what the emulation gave: 4.2 to 4.3 dB of span at
+every corner. The span barely moves with the load or the bypass, so the
+ladder is the span's lever and the load line and bypass stay the stress
+levers. Two rows are left. The spread at slow is 2.01 to 2.05 dB, because
+the ratio takes 0.25 V at slow against the emulation's 0.23 V, and a
+smaller bypass adds to it. At 51 ohm the fast CG peak needs a bypass under
+0.6 pF. The 47 ohm case holds stress, but its 8.8 pF series capacitors
+(6140 um2 each as `ascstack prim cmim --c 8.816p --split 4` draws them)
+break the area row.
+
+### Attempt 7: low-mode current for the spread, at 51 ohm
+
+Attempts 4 and 5 give the two slopes at slow. A share of low-mode current
+returns about 3 dB of spread per unit share and costs 4.2 dB of span, and
+the on level costs about 2.5 dB of spread per volt and gives 9 dB of span.
+Holding the span while taking 0.1 dB of spread then needs 0.055 more share
+and 0.026 V more step (0.017 of the ratio). `sh study/large_signal/run.sh 7 6`
+ran low share 0.84 with a step of 0.18 or 0.17 at 51 ohm, against a 0.55 or
+0.5 pF bypass.
+
+| Bypass, step | Corner | Span (dB) | Spread (dB) | S21 min (dB) | OCP1dB full (dBm) | Vds (V) | Vgd (V) | Vgb (V) | DC saving (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.55 pF, 0.18 | typ | 4.22 | 1.798 | 12.28 | 13.43 | 2.837 | 2.853 | 2.863 | 16.8 |
+| 0.55 pF, 0.18 | slow | 4.18 | 1.943 | 10.61 | 12.54 | 2.818 | 2.982 | 2.996 | 16.7 |
+| 0.55 pF, 0.18 | fast | 4.18 | 1.645 | 14.06 | 14.42 | 3.266 | 3.145 | 2.745 | 16.8 |
+| 0.55 pF, 0.17 | typ | 4.10 | 1.762 | 12.31 | 13.43 | 2.837 | 2.853 | 2.863 | 16.7 |
+| 0.55 pF, 0.17 | slow | 4.06 | 1.901 | 10.65 | 12.54 | 2.818 | 2.982 | 2.996 | 16.5 |
+| 0.55 pF, 0.17 | fast | 4.05 | 1.617 | 14.09 | 14.42 | 3.266 | 3.145 | 2.745 | 16.7 |
+| 0.5 pF, 0.18 | typ | 4.25 | 1.813 | 12.16 | 13.28 | 2.838 | 2.868 | 2.878 | 16.8 |
+| 0.5 pF, 0.18 | slow | 4.21 | 1.960 | 10.48 | 12.41 | 2.818 | 2.997 | 3.011 | 16.7 |
+| 0.5 pF, 0.18 | fast | 4.18 | 1.660 | 13.94 | 14.24 | 3.234 | 3.116 | 2.746 | 16.8 |
+
+The slopes held. Against the 0.6 pF case of attempt 6, 0.06 more share and
+0.016 more step took the spread at slow from 2.05 dB to 1.94 dB (0.55 pF) and
+1.96 dB (0.5 pF), while the span stayed at 4.2 dB. Every binding
+row now holds at every corner in all three cases, and the DC saving falls
+from 21 % to 17 % (R4-7).
+
+## The chosen point
+
+The tile is drawn at 51 ohm, a 0.5 pF CG bypass, a 2-finger replica, a low
+step of 0.18 and a low share of 0.84 (the defaults of `ascstack block
+drive`). Of the three cases of attempt 7 it leaves the most margin on the
+CG peak at fast (66 mV, against 34 mV with 0.55 pF), the row that guards the
+devices' own rating. It pays with the least S21 (10.48 dB at slow), which
+the input stage gives back, and with 17 mdB of spread against the 0.55 pF
+case. A 0.17 step would leave more spread margin but only 0.05 dB of span.
