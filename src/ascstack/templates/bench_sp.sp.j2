@@ -23,6 +23,11 @@ Xchoke_{{ side }} vdd out{{ side }} 0 {{ inductors.choke.name }}
 Xout_shunt_{{ side }} out{{ side }} vdd 0 {{ inductors.output_shunt.name }}
 {%- endfor %}
 
+* In one mismatch sample ngspice's direct Newton settled on a false point
+* with a CS gate at -1e17 V and 10 A of supply current. Gmin stepping finds
+* the true one, and a supply current far off the tile's still stops the figures.
+.option noopiter
+
 .control
 set num_threads=1
 op
@@ -31,6 +36,7 @@ set vsupply = "$&supply"
 set s21_least = 1e9
 set s21_greatest = -1e9
 set enables_repeated = 0
+set op_false = 0
 {{ mu_start }}
 {%- for name, code in codes.items() %}
 
@@ -42,6 +48,14 @@ op
 let code = {% for weight in weights %}{{ "+ " if not loop.first }}{{ weight }} * v(en{{ weight }}) / v(vdd) {% endfor %}
 let code_rounded = floor(code + 0.5)
 set code_now = "$&code_rounded"
+let supply_ma = -i(Vsup) * 1e3
+if supply_ma < 1
+  set op_false = 1
+end
+if supply_ma > 500
+  set op_false = 1
+end
+echo "{{ name }}_supply_ma = $&supply_ma"
 {%- for weight in weights %}
 echo "{{ name }}_en{{ weight }}_v = $&v(en{{ weight }})"
 {%- endfor %}
@@ -65,13 +79,18 @@ end
 set code_before = "$code_now"
 {%- endfor %}
 
-* The figures stand only if every mode's enable code differed from the one before.
+* The figures stand only if every mode's enable code differed from the one
+* before and every mode drew a supply current that the tile can draw.
+if $op_false = 1
+  echo "sp: a mode drew under 1 mA or over 500 mA at its operating point, which is a false point"
+else
 if $enables_repeated = 0
   let spread = $s21_greatest - $s21_least
   echo "s21_min_db = $s21_least"
   echo "s21_spread_db = $&spread"
 {{ mu_end(codes | length) | indent(2, true) }}else
   echo "sp: two modes ran with the same enable code"
+end
 end
 .endc
 .end
