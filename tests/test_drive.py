@@ -51,8 +51,20 @@ def run(tmp_path, *words):
     (["--low-step", "nan"], "low step nan is not a number"),
     (["--modes", "low=100,mid=110,full=101"], "no enable is on or off in low mode alone"),
     (["--gate-resistance", "x"], "--gate-resistance: value 'x' is not a resistance"),
-    (["--gate-resistance", "0"], "--gate-resistance"),
-    (["--gate-resistance", "30"], "30 ohm is under the end resistance"),
+    (["--gate-resistance", "0"], "--gate-resistance: value '0' must be positive"),
+    (["--gate-resistance", "10"], "under the end resistance"),
+    (["--load-shunt", "x"], "--load-shunt: value 'x' is not a resistance"),
+    (["--load-shunt", "-3k"], "--load-shunt: value '-3k'"),
+    (["--load-shunt", "10"], "under the end resistance"),
+    (["--pin-admittance", "1.08"], "--pin-admittance '1.08' is not G+jB in mS"),
+    (["--pin-admittance", "1.08+18j"], "is not G+jB in mS"),
+    (["--pin-admittance", "1.08+j18x"], "is not G+jB in mS"),
+    (["--pin-admittance", "-1.08+j18"], "has no positive, finite conductance"),
+    (["--pin-admittance", "0+j18"], "has no positive, finite conductance"),
+    # 1 / (19.9 mS) is 50.25 ohm, just over the source's 50 ohm
+    (["--pin-admittance", "19.9+j0"], "not under the source"),
+    (["--input-units", "0"], "input units 0 must be a whole number from 1 to 8"),
+    (["--input-units", "9"], "input units 9 must be a whole number from 1 to 8"),
 ])
 def test_bad_input_writes_nothing(tmp_path, words, message):
     result, build = run(tmp_path, *words)
@@ -249,3 +261,75 @@ def test_an_enable_on_in_low_mode_alone_swaps_the_selects(tmp_path):
     assert nets["xinv_select"][:2] == ["en1_b", "en1_bb"]
     assert nets["xon_rest"][1] == "en1_bb" and nets["xon_low"][1] == "en1_b"
     assert nets["xpark_rest"][1] == "en1_b" and nets["xpark_low"][1] == "en1_bb"
+
+
+# Design options of the input stage study
+
+def resistor_ohms(line):
+    from ascstack.design.bias import rppd_ohms
+
+    width, length = (float(value) * 1e-6 for value in re.search(r"w=([\d.]+)u l=([\d.]+)u", line).groups())
+    return rppd_ohms(width, length)
+
+
+def test_load_shunt_draws_an_rppd_from_each_load_pin(tmp_path):
+    from ascstack.design import match
+
+    result, build = run(tmp_path, "--load-shunt", "3k", "--drain-load", "51")
+    assert result.exit_code == 0, result.output
+    _, body = subckt((build / "spice" / "drive.spice").read_text(), "drive")
+    shunts = [line for line in body if line.startswith("xrload")]
+    assert [line.split()[:5] for line in shunts] == [["xrload_p", "LOADP", "VSS", "VSS", "rppd"],
+                                                      ["xrload_n", "LOADN", "VSS", "VSS", "rppd"]]
+    assert all(resistor_ohms(line) == pytest.approx(3000, rel=0.002) for line in shunts)
+    # the output match takes the shunt across the load, so the drain keeps its 51 ohm
+    sized = match.output_match(r_load=50 * 3000 / 3050, r_drain=51)
+    assert sized.drain_impedance().real == pytest.approx(51, rel=0.01)
+    netlist = (build / "spice" / "drive.spice").read_text()
+    assert f"xcout_p OUTP LOADP {sized.series_cmim.spice}" in netlist
+
+
+def test_no_load_shunt_without_the_option(built):
+    assert "xrload" not in (built / "spice" / "drive.spice").read_text()
+
+
+def test_gate_resistance_sizes_both_gate_feeds(tmp_path):
+    result, build = run(tmp_path, "--gate-resistance", "10k")
+    assert result.exit_code == 0, result.output
+    _, body = subckt((build / "spice" / "drive.spice").read_text(), "drive")
+    feeds = [line for line in body if line.startswith("xrgate")]
+    assert [line.split()[:5] for line in feeds] == [["xrgate_p", "vbias", "gcs_p", "VSS", "rppd"],
+                                                     ["xrgate_n", "vbias", "gcs_n", "VSS", "rppd"]]
+    assert all(resistor_ohms(line) == pytest.approx(10e3, rel=0.002) for line in feeds)
+
+
+@pytest.mark.parametrize("units", [1, 4, 8])
+def test_input_units_repeat_the_coupling_capacitor(tmp_path, units):
+    result, build = run(tmp_path, "--input-units", str(units))
+    assert result.exit_code == 0, result.output
+    _, body = subckt((build / "spice" / "drive.spice").read_text(), "drive")
+    for side in ("p", "n"):
+        coupling = [line.split() for line in body if line.startswith(f"xcin{side}")]
+        assert len(coupling) == units
+        assert all(words[1:] == [f"IN{side.upper()}", f"gcs_{side}", "cap_cmim", "w=25.800u", "l=25.800u"]
+                   for words in coupling)
+
+
+def test_pin_admittance_resizes_the_input_match(tmp_path):
+    from ascstack.design import match
+
+    _, plain = run(tmp_path / "plain")
+    result, given = run(tmp_path / "given", "--pin-admittance", "1.0798+j18.0779")
+    assert result.exit_code == 0, result.output
+    parts = (given / "spice" / "bench_parts.spice").read_text()
+    sized = match.input_match(complex(1.0798e-3, 18.0779e-3))
+    assert sized.shunt_inductor.subckt() in parts and sized.series_inductor.subckt() in parts
+    assert parts != (plain / "spice" / "bench_parts.spice").read_text()
+    # the tile itself does not change
+    assert (given / "spice" / "drive.spice").read_text() == (plain / "spice" / "drive.spice").read_text()
+
+
+def test_pin_admittance_takes_a_negative_susceptance():
+    assert tile.parse_admittance("0.9-j1.5") == pytest.approx(complex(0.9e-3, -1.5e-3))
+    assert tile.parse_admittance(" 1e0 + j 14 ") == pytest.approx(complex(1e-3, 14e-3))
+

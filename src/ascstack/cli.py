@@ -286,16 +286,22 @@ def block():
               help="low mode's on and park levels under the others', as a share of the replica's CG "
               "gate-source voltage (default: 0.18)")
 @click.option("--gate-resistance", default=None, help="bias feed of each CS gate, e.g. 2k (default: 1 kohm)")
+@click.option("--load-shunt", default=None, help="rppd from each load pin to VSS, e.g. 2.5k (default: none)")
+@click.option("--pin-admittance", default=None, help="pin admittance that the input match is sized for, "
+              "G+jB in mS as the admittance bench prints it, e.g. 0.915+j13.998 (default: match.PIN_ADMITTANCE)")
+@click.option("--input-units", type=int, default=None, help="1 pF cap_cmim units of each input coupling (default: 2)")
 @click.option("--kit", default=KIT, show_default=True, help="process kit")
 @click.option("--build", default="build", show_default=True, type=click.Path(file_okay=False))
-def drive(weights, modes, drain_load, cg_bypass, replica_fingers, shares, low_step, gate_resistance, kit, build):
+def drive(weights, modes, drain_load, cg_bypass, replica_fingers, shares, low_step, gate_resistance, load_shunt,
+          pin_admittance, input_units, kit, build):
     """The multimode differential cascode driver: schematic netlist."""
     from ascstack.block import drive as tile
 
     try:
         _check_kit(kit)
         array, bias = tile.plan(weights, modes, **_design_options(drain_load, cg_bypass, replica_fingers, shares,
-                                                                  low_step, gate_resistance))
+                                                                  low_step, gate_resistance, load_shunt,
+                                                                  pin_admittance, input_units))
     except DesignError as error:
         _fail(str(error))
     spice = tile.render(array, bias, build)
@@ -306,8 +312,10 @@ def drive(weights, modes, drain_load, cg_bypass, replica_fingers, shares, low_st
                    f"{bias.mode_current(name) * 1e3:6.2f} mA")
 
 
-def _design_options(drain_load, cg_bypass, replica_fingers, shares, low_step, gate_resistance):
+def _design_options(drain_load, cg_bypass, replica_fingers, shares, low_step, gate_resistance, load_shunt=None,
+                    pin_admittance=None, input_units=None):
     """The design options of block drive as tile.plan takes them, each None when not given."""
+    from ascstack.block import drive as tile
     from ascstack.prim import cmim, rppd
 
     def ohms(text, option):
@@ -317,8 +325,10 @@ def _design_options(drain_load, cg_bypass, replica_fingers, shares, low_step, ga
             raise DesignError(f"{option}: {error}") from None
 
     farads = None if cg_bypass is None else cmim.capacitance_f(cg_bypass, "--cg-bypass")
+    pin = None if pin_admittance is None else tile.parse_admittance(pin_admittance)
     return dict(drain_load=ohms(drain_load, "--drain-load"), cg_bypass=farads, replica_fingers=replica_fingers,
-                shares_text=shares, low_step=low_step, gate_resistance=ohms(gate_resistance, "--gate-resistance"))
+                shares_text=shares, low_step=low_step, gate_resistance=ohms(gate_resistance, "--gate-resistance"),
+                load_shunt=ohms(load_shunt, "--load-shunt"), pin_admittance=pin, input_units=input_units)
 
 
 @main.group()
@@ -344,11 +354,14 @@ def sim():
 @click.option("--shares", default=None, help="as for block drive")
 @click.option("--low-step", type=float, default=None, help="as for block drive")
 @click.option("--gate-resistance", default=None, help="as for block drive")
+@click.option("--load-shunt", default=None, help="as for block drive")
+@click.option("--pin-admittance", default=None, help="as for block drive")
+@click.option("--input-units", type=int, default=None, help="as for block drive")
 @click.option("--kit", default=KIT, show_default=True, help="process kit")
 @click.option("--build", default="build", show_default=True, type=click.Path(file_okay=False))
 @click.option("--out", default=None, type=click.Path(file_okay=False), help="results folder (default: BUILD/sim)")
 def sim_drive(bench_names, corners, mc, jobs, extracted, modes, drain_load, cg_bypass, replica_fingers, shares,
-              low_step, gate_resistance, kit, build, out):
+              low_step, gate_resistance, load_shunt, pin_admittance, input_units, kit, build, out):
     """Run the drive benches over corners and mismatch samples.
 
     Each bench runs once at every corner without mismatch, and MC more times at
@@ -384,7 +397,9 @@ def sim_drive(bench_names, corners, mc, jobs, extracted, modes, drain_load, cg_b
         if shutil.which("ngspice") is None:
             raise runner.SimError("ngspice is not on PATH")
         array, bias = tile.plan(DEFAULT_CELLS, modes, **_design_options(drain_load, cg_bypass, replica_fingers,
-                                                                         shares, low_step, gate_resistance))
+                                                                         shares, low_step, gate_resistance,
+                                                                         load_shunt, pin_admittance,
+                                                                         input_units))
     except (runner.SimError, DesignError) as error:
         _fail(str(error))
 

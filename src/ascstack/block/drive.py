@@ -1,7 +1,9 @@
 """The drive tile: its cell array, bias and mode table, rendered as one netlist."""
 
+import cmath
 import json
 import math
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -48,8 +50,20 @@ def parse_shares(text):
     return shares
 
 
+ADMITTANCE = re.compile(r"^\s*([+-]?\d+(?:\.\d*)?(?:e[+-]?\d+)?)\s*([+-])\s*j\s*(\d+(?:\.\d*)?(?:e[+-]?\d+)?)\s*$", re.I)
+
+
+def parse_admittance(text):
+    """A pin admittance from 'G+jB' in mS, e.g. 0.915+j13.998, as a complex in S."""
+    found = ADMITTANCE.match(str(text))
+    if not found:
+        raise DesignError(f"--pin-admittance '{text}' is not G+jB in mS, e.g. 0.915+j13.998")
+    real, sign, imaginary = found.groups()
+    return complex(float(real), float(imaginary) * (1 if sign == "+" else -1)) * 1e-3
+
+
 def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fingers=None, shares_text=None,
-         low_step=None, gate_resistance=None):
+         low_step=None, gate_resistance=None, load_shunt=None, pin_admittance=None, input_units=None):
     """The array and the bias of the tile, or DesignError before anything is written.
 
     drain_load (ohm) re-sizes the output match for that drain load, cg_bypass
@@ -58,7 +72,10 @@ def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fing
     shares_text (low=0.85,mid=0.9) sets the CS current of those modes against
     full mode's, low_step takes low mode's on and park levels that share of
     the replica's CG gate-source voltage under the others', and
-    gate_resistance (ohm) sizes each CS gate's bias feed.
+    gate_resistance (ohm) sizes each CS gate's bias feed, load_shunt (ohm)
+    draws an rppd from each load pin to VSS, and pin_admittance (S, complex)
+    is the pin admittance that the input match is sized for. input_units sets
+    the 1 pF cap_cmim units of each side's input coupling.
     """
     weights = parse_weights(weights_text)
     modes = mode_table.parse_modes(modes_text, weights)
@@ -86,6 +103,21 @@ def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fing
                 or not math.isfinite(gate_resistance) or gate_resistance <= 0:
             raise DesignError(f"gate resistance {gate_resistance!r} ohm is not a positive resistance")
         bias.gate_resistance = float(gate_resistance)
+    if load_shunt is not None:
+        if isinstance(load_shunt, bool) or not isinstance(load_shunt, (int, float)) \
+                or not math.isfinite(load_shunt) or load_shunt <= 0:
+            raise DesignError(f"load shunt {load_shunt!r} ohm is not a positive resistance")
+        bias.load_shunt = float(load_shunt)
+    if input_units is not None:
+        if isinstance(input_units, bool) or not isinstance(input_units, int) \
+                or not 1 <= input_units <= INPUT_UNITS:
+            raise DesignError(f"input units {input_units!r} must be a whole number from 1 to {INPUT_UNITS}")
+        bias.input_units = input_units
+    if pin_admittance is not None:
+        if isinstance(pin_admittance, bool) or not isinstance(pin_admittance, (int, float, complex)) \
+                or not cmath.isfinite(pin_admittance) or complex(pin_admittance).real <= 0:
+            raise DesignError(f"pin admittance {complex(pin_admittance) * 1e3:.4g} mS has no positive, finite conductance")
+        bias.pin_admittance = complex(pin_admittance)
     array = array_generator.Array(
         name=ARRAY_NAME,
         weights=weights,
@@ -99,6 +131,7 @@ def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fing
     bias.ladder
     bias.low_select
     bias.gate_resistor
+    bias.load_resistor
     bias.series_cap = matches(bias)[0].series_cmim
     return array, bias
 
@@ -151,6 +184,9 @@ SWEEP = dict(points=199, start="0.1e9", stop="10e9", centre="2.45e9")
 
 # most CS fingers that the replica may take
 REPLICA_FINGERS = 8
+
+# most coupling units per side
+INPUT_UNITS = 8
 
 # Compression sweep: available input power per level, coarse away from
 # compression. Each level holds PERIODS periods of the tone, and the first
@@ -268,9 +304,17 @@ def render_stress(array, bias, build, values, plan=None, modes=None, name="drive
 
 def matches(bias):
     """The output and input match of one side, sized for the tile's measured admittances and the
-    bias's drain load."""
+    bias's drain load.
+
+    A load shunt sits across the load, so the output match is sized for the
+    two in parallel and the drain keeps its load.
+    """
     from ascstack.design import match
-    return match.output_match(r_drain=bias.drain_load), match.input_match()
+    r_load = match.LOAD_R
+    if bias.load_shunt is not None:
+        r_load = r_load * bias.load_shunt / (r_load + bias.load_shunt)
+    pin = match.PIN_ADMITTANCE if bias.pin_admittance is None else bias.pin_admittance
+    return match.output_match(r_load=r_load, r_drain=bias.drain_load), match.input_match(pin_admittance=pin)
 
 
 def inductors(bias):
@@ -327,5 +371,6 @@ def render(array, bias, build):
     return netlist.render(
         "drive.spice.j2", Path(build) / "spice" / "drive.spice",
         b=bias, array_netlist=array_text, array_name=array.core, weights=sorted(array.weights),
-        legs=bias.legs, divider=bias.divider, gate_resistor=bias.gate_resistor, ladder=bias.ladder,
+        legs=bias.legs, divider=bias.divider, gate_resistor=bias.gate_resistor,
+        load_resistor=bias.load_resistor, ladder=bias.ladder,
         select=bias.low_select, codes=codes(array, bias.modes), zip=zip)

@@ -227,6 +227,16 @@ class Bias:
     input_units: int = 2
     vdd_units: int = 8
 
+    # Shunt rppd from each load pin to VSS, none when None. Below about
+    # 0.3 GHz the chokes short the drain and the series capacitor leaves the
+    # load port almost lossless, so mu there is 1/|S22| and only a loss at the
+    # load side lifts it.
+    load_shunt: float = None
+    load_shunt_width: float = 2 * UM
+
+    # pin admittance (S) that the input match is sized for, match.PIN_ADMITTANCE when None
+    pin_admittance: complex = None
+
     shares: dict = field(default_factory=lambda: dict(MODE_SHARE))
 
     def __post_init__(self):
@@ -333,3 +343,9 @@ class Bias:
     @property
     def series_capacitance(self):
         return self.series_cap.farads
+
+    @property
+    def load_resistor(self):
+        if self.load_shunt is None:
+            return None
+        return Rppd(self.load_shunt_width, rppd_length(self.load_shunt_width, self.load_shunt))

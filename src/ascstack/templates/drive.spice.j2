@@ -107,6 +107,11 @@ xcg{{ weight }}{{ side }}_bypass cg{{ weight }}_{{ side }} VSS {{ b.cg_bypass.sp
 * side {{ upper }}: cell array and output series capacitor
 xarray_{{ side }} OUT{{ upper }} {% for weight in weights %}cg{{ weight }}_{{ side }} {% endfor %}mid_{{ side }} gcs_{{ side }} VSS VSS {{ array_name }}
 xcout_{{ side }} OUT{{ upper }} LOAD{{ upper }} {{ b.series_cap.spice }}
+{%- if load_resistor %}
+
+* side {{ upper }}: load shunt
+xrload_{{ side }} LOAD{{ upper }} VSS VSS {{ load_resistor.spice }}
+{%- endif %}
 {%- endfor %}
 
 * supply bypass
