@@ -9,7 +9,8 @@ import pytest
 from ascstack import DesignError
 from ascstack.design import match
 from ascstack.design.inductor import Inductor
-from ascstack.design.match import InputMatch, OutputMatch, input_match, output_match
+from ascstack.design.match import (InputMatch, OutputMatch, input_match, input_transfer_loss_db,
+                                    least_input_transfer_loss_db, output_match)
 
 OMEGA = 2 * math.pi * 2.45e9
 
@@ -306,3 +307,65 @@ def test_match_default_is_the_tile_default():
     from ascstack.design.bias import Bias
 
     assert match.DRAIN_R == Bias(modes={"low": {4, 1}, "mid": {4, 2}, "full": {4, 2, 1}}).drain_load
+
+
+def test_transfer_loss_of_an_ideal_match_is_zero():
+    sized = input_match(HAND_PIN, q=math.inf, c_shunt=0, c_series=0)
+    assert input_transfer_loss_db(HAND_PIN, sized.shunt_target, sized.series_target, q=math.inf,
+                                  c_shunt=0, c_series=0) == pytest.approx(0, abs=1e-9)
+    # a shunt inductor 20 % off leaves a mismatch that loses power
+    assert input_transfer_loss_db(HAND_PIN, 1.2 * sized.shunt_target, sized.series_target, q=math.inf,
+                                  c_shunt=0, c_series=0) > 0.05
+
+
+def test_least_ideal_transfer_loss_finds_the_hand_calculated_pair():
+    least, shunt, series = least_input_transfer_loss_db(HAND_PIN, q=math.inf, c_shunt=0, c_series=0)
+    assert least == pytest.approx(0, abs=1e-6)
+    assert shunt == pytest.approx(1.031e-9, rel=2e-3) and series == pytest.approx(3.685e-9, rel=2e-3)
+
+
+@pytest.mark.parametrize("pin_admittance", [complex(0.893e-3, 13.983e-3), complex(1.08e-3, 18.08e-3),
+                                            complex(0.649e-3, 13.99e-3)])
+def test_solved_match_is_within_a_few_hundredths_of_a_db_of_the_least(pin_admittance):
+    sized = input_match(pin_admittance)
+    least, _, _ = least_input_transfer_loss_db(pin_admittance)
+    assert least <= sized.transfer_loss_db() + 1e-9
+    assert sized.transfer_loss_db() - least < 0.05
+    # matched, so the transfer loss is the network loss
+    assert sized.transfer_loss_db() == pytest.approx(sized.network_loss_db(), abs=0.01)
+
+
+def test_a_higher_q_pin_loses_more_in_the_same_match():
+    # the pin of a 10 kohm feed against the 1 kohm one: same susceptance, less conductance
+    lower, _, _ = least_input_transfer_loss_db(complex(0.915e-3, 14e-3))
+    higher, _, _ = least_input_transfer_loss_db(complex(0.649e-3, 14e-3))
+    assert higher > lower + 0.5
+
+
+@pytest.mark.parametrize("pin_admittance, keywords, message", [
+    (complex(0, 14e-3), {}, "no conductance"),
+    (complex(-0.1e-3, 14e-3), {}, "no conductance"),
+    ("0.9+j14", {}, "finite complex admittance"),
+    (complex(0.9e-3, 14e-3), {"q": 0}, "q"),
+    (complex(0.9e-3, 14e-3), {"r_source": 0}, "r_source"),
+])
+def test_least_transfer_loss_refused(pin_admittance, keywords, message):
+    with pytest.raises(DesignError, match=message):
+        least_input_transfer_loss_db(pin_admittance, **keywords)
+
+
+def test_entry_point_takes_a_pin_admittance(capsys):
+    assert match.main(["--pin-admittance", "1.0798+j18.0779"]) == 0
+    printed = capsys.readouterr().out
+    assert "1.080 + j18.078 mS" in printed
+    source = float(re.search(r"impedance at the source, fitted spirals\n     - ([0-9.]+) ohm", printed).group(1))
+    assert source == pytest.approx(50, rel=0.01)
+    assert "least transfer loss of any two Q-15 inductors" in printed
+
+
+@pytest.mark.parametrize("text", ["1.08", "1.08+18j", "x+j1", ""])
+def test_entry_point_refuses_a_garbled_pin_admittance(text, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        match.main(["--pin-admittance", text])
+    assert stopped.value.code == 2
+    assert "is not G+jB in mS" in capsys.readouterr().err

@@ -173,6 +173,16 @@ class InputMatch:
         branch = 1 / (series.impedance(self.frequency) + 1 / pin)
         return 1 / (branch + 1 / shunt.impedance(self.frequency) + 1j * omega * (shunt.c_end + series.c_end))
 
+    def transfer_loss_db(self, r_source=SOURCE_R):
+        """Available source power over power into the pin's conductance, fitted spirals."""
+        omega = 2 * math.pi * self.frequency
+        shunt, series = self.shunt_inductor, self.series_inductor
+        pin = self.pin_admittance + 1j * omega * series.c_end
+        branch = 1 / (series.impedance(self.frequency) + 1 / pin)
+        node = 1 / shunt.impedance(self.frequency) + 1j * omega * (shunt.c_end + series.c_end) + branch
+        pin_v = branch / pin / (1 + r_source * node)
+        return 10 * math.log10(1 / (4 * r_source) / (abs(pin_v) ** 2 * self.pin_admittance.real))
+
     def network_loss_db(self):
         """Power into the match over power into the pin's conductance."""
         omega = 2 * math.pi * self.frequency
@@ -180,6 +190,56 @@ class InputMatch:
         current = 1 / (self.series_inductor.impedance(self.frequency) + 1 / pin)
         into_pin = abs(current / pin) ** 2 * self.pin_admittance.real
         return 10 * math.log10((1 / self.source_impedance()).real / into_pin)
+
+
+def input_transfer_loss_db(pin_admittance, shunt_l, series_l, r_source=SOURCE_R, frequency=FREQUENCY, q=Q,
+                           c_shunt=INPUT_SHUNT_C_END, c_series=INPUT_SERIES_C_END):
+    """Available source power over power into the pin's conductance, for a shunt and a series
+    inductor of Q q (series R from q at frequency) with their end capacitances."""
+    omega = 2 * math.pi * frequency
+    loss = 0 if q == math.inf else 1 / q
+    pin = pin_admittance + 1j * omega * c_series
+    branch = 1 / (omega * series_l * (loss + 1j) + 1 / pin)
+    node = 1 / (omega * shunt_l * (loss + 1j)) + 1j * omega * (c_shunt + c_series) + branch
+    # source of 1 V open circuit behind r_source
+    node_v = 1 / (1 + r_source * node)
+    pin_v = node_v * branch / pin
+    into_pin = abs(pin_v) ** 2 * pin_admittance.real
+    available = 1 / (4 * r_source)
+    return 10 * math.log10(available / into_pin)
+
+
+def least_input_transfer_loss_db(pin_admittance, r_source=SOURCE_R, frequency=FREQUENCY, q=Q,
+                                 c_shunt=INPUT_SHUNT_C_END, c_series=INPUT_SERIES_C_END, start=None):
+    """Least input_transfer_loss_db over every pair of inductances, matched or not.
+
+    A log grid of 0.1 nH to 100 nH for both is searched and the best point is
+    refined by a pattern search that halves its step whenever no neighbour is
+    better. Returns (loss in dB, shunt L, series L).
+    """
+    pin_admittance = _check_admittance("pin admittance", pin_admittance)
+    if not pin_admittance.real > 0:
+        raise DesignError("the pin admittance has no conductance, so no power reaches it")
+    for label, value in (("r_source", r_source), ("frequency", frequency)):
+        _check_positive(label, value)
+    check_q("q", q)
+
+    def loss(point):
+        return input_transfer_loss_db(pin_admittance, 10 ** point[0], 10 ** point[1], r_source, frequency, q,
+                                      c_shunt, c_series)
+
+    grid = [-10 + 3 * index / 120 for index in range(121)]
+    best = min(((shunt, series) for shunt in grid for series in grid), key=loss)
+    step = 3 / 120
+    for _ in range(2000):
+        around = min(((best[0] + step * i, best[1] + step * j) for i in (-1, 0, 1) for j in (-1, 0, 1)), key=loss)
+        if loss(around) < loss(best):
+            best = around
+        else:
+            step /= 2
+            if step < 1e-9:
+                break
+    return loss(best), 10 ** best[0], 10 ** best[1]
 
 
 def input_match(pin_admittance=PIN_ADMITTANCE, r_source=SOURCE_R, frequency=FREQUENCY, q=Q,
@@ -235,10 +295,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ascstack.design.match",
                                      description="Match and inductor values of one side of drive at typ, full mode")
     parser.add_argument("--spice", action="store_true", help="print the inductor subcircuits instead")
+    parser.add_argument("--pin-admittance", default=None,
+                        help="pin admittance to size the input match for, G+jB in mS (default: PIN_ADMITTANCE)")
     options = parser.parse_args(argv)
 
+    pin = PIN_ADMITTANCE
+    if options.pin_admittance is not None:
+        from ascstack.block.drive import parse_admittance
+        try:
+            pin = parse_admittance(options.pin_admittance)
+        except DesignError as error:
+            parser.error(str(error))
     output = output_match()
-    source = input_match()
+    source = input_match(pin_admittance=pin)
     inductors = [("drain feed, OUTP to VDD", output.choke),
                  ("output match, OUTP to VDD", output.shunt_inductor),
                  ("input match, source to VSS", source.shunt_inductor),
@@ -257,8 +326,9 @@ def main(argv=None):
     print()
 
     cmim = output.series_cmim
+    least, least_shunt, least_series = least_input_transfer_loss_db(pin)
     rows = [["drain admittance (input)", f"{DRAIN_ADMITTANCE.real * 1e3:.2f} + j{DRAIN_ADMITTANCE.imag * 1e3:.2f} mS"],
-            ["pin admittance (input)", f"{PIN_ADMITTANCE.real * 1e3:.2f} + j{PIN_ADMITTANCE.imag * 1e3:.2f} mS"],
+            ["pin admittance (input)", f"{pin.real * 1e3:.3f} + j{pin.imag * 1e3:.3f} mS"],
             ["series C, OUTP to LOADP", f"{output.c_series * 1e12:.3f} pF"],
             ["series C as one cap_cmim", f"{cmim.w * 1e6:.3f} x {cmim.l * 1e6:.3f} um, "
                                          f"{cmim.farads * 1e12:.3f} pF"],
@@ -268,7 +338,10 @@ def main(argv=None):
             ["impedance at the drain, fitted spirals", _polar(output.drain_impedance())],
             ["impedance at the source, fitted spirals", _polar(source.source_impedance())],
             ["output network loss, drain to load", f"{output.network_loss_db():.2f} dB"],
-            ["input network loss, source to pin", f"{source.network_loss_db():.2f} dB"]]
+            ["input network loss, source to pin", f"{source.network_loss_db():.2f} dB"],
+            ["input transfer loss, available power to pin", f"{source.transfer_loss_db():.3f} dB"],
+            [f"least transfer loss of any two Q-{Q:g} inductors", f"{least:.3f} dB at {least_shunt * 1e9:.3f} nH "
+                                                               f"shunt, {least_series * 1e9:.3f} nH series"]]
     print(_table(["Value", "At 2.45 GHz, typ, full mode"], rows))
     return 0
 
