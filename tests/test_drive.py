@@ -333,3 +333,11 @@ def test_pin_admittance_takes_a_negative_susceptance():
     assert tile.parse_admittance("0.9-j1.5") == pytest.approx(complex(0.9e-3, -1.5e-3))
     assert tile.parse_admittance(" 1e0 + j 14 ") == pytest.approx(complex(1e-3, 14e-3))
 
+
+
+def test_load_shunt_none_draws_none(tmp_path):
+    _, plain = run(tmp_path / "plain")
+    result, given = run(tmp_path / "given", "--load-shunt", "none")
+    assert result.exit_code == 0, result.output
+    assert "xrload" not in (given / "spice" / "drive.spice").read_text()
+    assert (given / "spice" / "bench_parts.spice").read_text() == (plain / "spice" / "bench_parts.spice").read_text()

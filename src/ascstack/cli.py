@@ -1,5 +1,6 @@
 """The ascstack command."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -286,7 +287,7 @@ def block():
               help="low mode's on and park levels under the others', as a share of the replica's CG "
               "gate-source voltage (default: 0.18)")
 @click.option("--gate-resistance", default=None, help="bias feed of each CS gate, e.g. 2k (default: 1 kohm)")
-@click.option("--load-shunt", default=None, help="rppd from each load pin to VSS, e.g. 2.5k (default: none)")
+@click.option("--load-shunt", default=None, help="rppd from each load pin to VSS, e.g. 2.5k, or none (default: none)")
 @click.option("--pin-admittance", default=None, help="pin admittance that the input match is sized for, "
               "G+jB in mS as the admittance bench prints it, e.g. 0.915+j13.998 (default: match.PIN_ADMITTANCE)")
 @click.option("--input-units", type=int, default=None, help="1 pF cap_cmim units of each input coupling (default: 2)")
@@ -328,7 +329,8 @@ def _design_options(drain_load, cg_bypass, replica_fingers, shares, low_step, ga
     pin = None if pin_admittance is None else tile.parse_admittance(pin_admittance)
     return dict(drain_load=ohms(drain_load, "--drain-load"), cg_bypass=farads, replica_fingers=replica_fingers,
                 shares_text=shares, low_step=low_step, gate_resistance=ohms(gate_resistance, "--gate-resistance"),
-                load_shunt=ohms(load_shunt, "--load-shunt"), pin_admittance=pin, input_units=input_units)
+                load_shunt=math.inf if load_shunt == "none" else ohms(load_shunt, "--load-shunt"),
+                pin_admittance=pin, input_units=input_units)
 
 
 @main.group()

@@ -73,7 +73,7 @@ def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fing
     full mode's, low_step takes low mode's on and park levels that share of
     the replica's CG gate-source voltage under the others', and
     gate_resistance (ohm) sizes each CS gate's bias feed, load_shunt (ohm)
-    draws an rppd from each load pin to VSS, and pin_admittance (S, complex)
+    draws an rppd from each load pin to VSS (math.inf for none), and pin_admittance (S, complex)
     is the pin admittance that the input match is sized for. input_units sets
     the 1 pF cap_cmim units of each side's input coupling.
     """
@@ -103,7 +103,9 @@ def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fing
                 or not math.isfinite(gate_resistance) or gate_resistance <= 0:
             raise DesignError(f"gate resistance {gate_resistance!r} ohm is not a positive resistance")
         bias.gate_resistance = float(gate_resistance)
-    if load_shunt is not None:
+    if load_shunt == math.inf:
+        bias.load_shunt = None
+    elif load_shunt is not None:
         if isinstance(load_shunt, bool) or not isinstance(load_shunt, (int, float)) \
                 or not math.isfinite(load_shunt) or load_shunt <= 0:
             raise DesignError(f"load shunt {load_shunt!r} ohm is not a positive resistance")
