@@ -159,3 +159,11 @@ def test_main_fails_on_a_bad_command(table, capsys):
     assert table.main(["nothing"]) == 1
     assert "usage" in capsys.readouterr().err
     assert table.main(["band", "x", "one", "case"]) == 1
+
+
+def test_band_mu_takes_the_least_mode_in_the_other_order(table, tmp_path):
+    folder = tmp_path / "case" / "sp" / "sim" / "runs" / "sp" / "slow"
+    write_touchstone(folder / "sp_full.s2p", [lossy(1.0, 0.8), lossy(2.0, 0.8)])
+    write_touchstone(folder / "sp_mid.s2p", [lossy(1.0, 0.94), lossy(2.0, 0.8)])
+    write_touchstone(folder / "sp_low.s2p", [lossy(1.0, 0.95), lossy(2.0, 0.9)])
+    assert table.band_mu(tmp_path, "case", 1.0) == [f"case | slow | {1 / 0.95:.4f} | low | 1"]

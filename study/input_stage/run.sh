@@ -2,7 +2,7 @@
 # The input stage study's runs, one step at a time, each case in its own build folder.
 # Usage: sh study/input_stage/run.sh STEP [JOBS]   (from the project's root, after make venv)
 set -e
-STEP=${1:?give the step: feed, units, shunt or samples}
+STEP=${1:?give the step: feed, units, shunt, samples or pcomp}
 JOBS=${2:-2}
 ROOT=build/study/input_stage
 BASE="--drain-load 51 --cg-bypass 0.75p --replica-fingers 2 --low-step 0.164"
@@ -36,20 +36,21 @@ case $STEP in
 feed)
   # the gate feed, each with the input match sized for its own pin
   for ohms in 1k 2k 5k 10k 20k 50k; do
-    sized "g$ohms" --gate-resistance "$ohms"
+    sized "g$ohms" --gate-resistance "$ohms" --input-units 2 --load-shunt none
   done
   # control: 10 kohm with the match left at PIN_ADMITTANCE
   out=$ROOT/g10k_unsized
   mkdir -p "$out"
   .venv/bin/ascstack sim drive --bench sp --corners typ,slow,fast --jobs "$JOBS" $BASE --gate-resistance 10k \
-    --pin-admittance 0.893+j13.983 --build "$out/sp" --out "$out/sp/sim" > "$out/sp.log" 2>&1 \
+    --input-units 2 --load-shunt none --pin-admittance 0.893+j13.983 --build "$out/sp" --out "$out/sp/sim" \
+    > "$out/sp.log" 2>&1 \
     || fail g10k_unsized "$out/sp.log"
   .venv/bin/python study/input_stage/table.py table "$ROOT" g1k ;;
 units)
   # coupling units at two feeds
   for case in 10k:3 10k:4 10k:6 10k:8 20k:3 20k:4; do
     ohms=${case%:*} units=${case#*:}
-    sized "g${ohms}_u$units" --gate-resistance "$ohms" --input-units "$units"
+    sized "g${ohms}_u$units" --gate-resistance "$ohms" --input-units "$units" --load-shunt none
   done
   .venv/bin/python study/input_stage/table.py table "$ROOT" g1k ;;
 shunt)
@@ -68,7 +69,18 @@ samples)
   MC=40 sized "chosen_mc40" --gate-resistance "${GATE:?set GATE}" --input-units "${UNITS:?set UNITS}" \
     --load-shunt "${SHUNT:?set SHUNT}"
   .venv/bin/python study/input_stage/table.py samples "$ROOT" chosen_mc40 ;;
+pcomp)
+  # compression of the base input against the chosen one, each with its own input match
+  for case in "base 1k 2 none 0.9150+j13.9980" "chosen $GATE $UNITS $SHUNT 1.0798+j18.0779"; do
+    set -- $case
+    out=$ROOT/pcomp_$1
+    mkdir -p "$out"
+    .venv/bin/ascstack sim drive --bench pcomp --corners typ,slow,fast --jobs "$JOBS" $BASE --gate-resistance "$2" \
+      --input-units "$3" --load-shunt "$4" --pin-admittance "$5" --build "$out" --out "$out/sim" > "$out.log" 2>&1 \
+      || fail "pcomp_$1" "$out.log"
+    grep -E "^pcomp +(ocp1db_full_dbm|ocp1db_span_db|full_gain_db|low_gain_db) " "$out.log" | sed "s/^/$1 /"
+  done ;;
 *)
-  echo "run.sh: step $STEP is none of feed, units, shunt and samples" >&2
+  echo "run.sh: step $STEP is none of feed, units, shunt, samples and pcomp" >&2
   exit 1 ;;
 esac
