@@ -193,7 +193,7 @@ def test_drain_load_resizes_the_output_match(tmp_path):
     assert result.exit_code == 0, result.output
     netlist = (build / "spice" / "drive.spice").read_text()
     parts = (build / "spice" / "bench_parts.spice").read_text()
-    sized = match.output_match(r_drain=58)
+    sized = match.output_match(r_load=50 * 3000 / 3050, r_drain=58)
     assert f"xcout_p OUTP LOADP {square_cmim(sized.c_series).spice}" in netlist
     assert sized.shunt_inductor.subckt() in parts
     bypass = square_cmim(0.75e-12)
@@ -201,11 +201,13 @@ def test_drain_load_resizes_the_output_match(tmp_path):
     assert netlist.count(f"VSS {bypass.spice}") == 6
 
 
-# the study's point: 51 ohm, 0.5 pF, two replica fingers, low step 0.18 and low share 0.84
-def test_defaults_are_the_large_signal_study_point(tmp_path):
+# the large-signal study's point (51 ohm, 0.5 pF, two replica fingers, low step 0.18, low share 0.84)
+# with the input stage study's load shunt and the input as it was
+def test_defaults_are_the_studies_point(tmp_path):
     _, plain = run(tmp_path / "plain")
     _, given = run(tmp_path / "given", "--drain-load", "51", "--cg-bypass", "0.5p", "--replica-fingers", "2",
-                   "--low-step", "0.18", "--shares", "low=0.84,mid=0.88")
+                   "--low-step", "0.18", "--shares", "low=0.84,mid=0.88", "--load-shunt", "3k",
+                   "--gate-resistance", "1k", "--input-units", "2")
     assert (plain / "spice" / "drive.spice").read_text() == (given / "spice" / "drive.spice").read_text()
     assert (plain / "spice" / "bench_parts.spice").read_text() == (given / "spice" / "bench_parts.spice").read_text()
     assert "xcg4p_bypass cg4_p VSS cap_cmim w=18.205u l=18.205u" in (plain / "spice" / "drive.spice").read_text()
@@ -289,8 +291,10 @@ def test_load_shunt_draws_an_rppd_from_each_load_pin(tmp_path):
     assert f"xcout_p OUTP LOADP {sized.series_cmim.spice}" in netlist
 
 
-def test_no_load_shunt_without_the_option(built):
-    assert "xrload" not in (built / "spice" / "drive.spice").read_text()
+def test_default_load_shunt_is_3_kohm(built):
+    _, body = subckt((built / "spice" / "drive.spice").read_text(), "drive")
+    shunts = [line for line in body if line.startswith("xrload")]
+    assert len(shunts) == 2 and all(resistor_ohms(line) == pytest.approx(3000, rel=0.002) for line in shunts)
 
 
 def test_gate_resistance_sizes_both_gate_feeds(tmp_path):
@@ -340,4 +344,8 @@ def test_load_shunt_none_draws_none(tmp_path):
     result, given = run(tmp_path / "given", "--load-shunt", "none")
     assert result.exit_code == 0, result.output
     assert "xrload" not in (given / "spice" / "drive.spice").read_text()
-    assert (given / "spice" / "bench_parts.spice").read_text() == (plain / "spice" / "bench_parts.spice").read_text()
+    assert "xrload" in (plain / "spice" / "drive.spice").read_text()
+    # without the shunt the output match is sized for the bare 50 ohm load
+    from ascstack.design import match
+    assert f"xcout_p OUTP LOADP {match.output_match(r_drain=51).series_cmim.spice}" in \
+        (given / "spice" / "drive.spice").read_text()

@@ -153,8 +153,8 @@ def test_series_cmim_holds_the_series_capacitance():
 
 @pytest.mark.parametrize("keywords, message", [
     # lossless: 1/80 - 0.82 mS must stay under the 20 mS that 50 ohm can give, an edge at 48.03 ohm
-    ({"r_drain": 47.5, "choke": Inductor("choke", 6, 288.2, 10, 5, math.inf, 0), "q_shunt": math.inf,
-      "c_end": 0}, "no series C and shunt inductor"),
+    ({"r_drain": 47.5, "drain_admittance": HAND_DRAIN, "choke": Inductor("choke", 6, 288.2, 10, 5, math.inf, 0),
+      "q_shunt": math.inf, "c_end": 0}, "no series C and shunt inductor"),
     ({"r_drain": 80, "drain_admittance": complex(12.6e-3, 7.2e-3)}, "no series C and shunt inductor"),
     ({"drain_admittance": "0.82m+7.2m"}, "drain admittance must be a finite complex"),
     ({"drain_admittance": complex(math.nan, 7.2e-3)}, "drain admittance must be a finite complex"),
@@ -172,7 +172,7 @@ def test_output_match_refused(keywords, message):
 
 
 def test_output_match_just_inside_the_drain_edge():
-    sized = output_match(r_drain=48.5, choke=Inductor("choke", 6, 288.2, 10, 5, math.inf, 0),
+    sized = output_match(HAND_DRAIN, r_drain=48.5, choke=Inductor("choke", 6, 288.2, 10, 5, math.inf, 0),
                          q_shunt=math.inf, c_end=0)
     assert abs(sized.drain_impedance() / 48.5 - 1) < 0.01
 

@@ -287,7 +287,7 @@ def block():
               help="low mode's on and park levels under the others', as a share of the replica's CG "
               "gate-source voltage (default: 0.18)")
 @click.option("--gate-resistance", default=None, help="bias feed of each CS gate, e.g. 2k (default: 1 kohm)")
-@click.option("--load-shunt", default=None, help="rppd from each load pin to VSS, e.g. 2.5k, or none (default: none)")
+@click.option("--load-shunt", default=None, help="rppd from each load pin to VSS, e.g. 2.5k, or none (default: 3 kohm)")
 @click.option("--pin-admittance", default=None, help="pin admittance that the input match is sized for, "
               "G+jB in mS as the admittance bench prints it, e.g. 0.915+j13.998 (default: match.PIN_ADMITTANCE)")
 @click.option("--input-units", type=int, default=None, help="1 pF cap_cmim units of each input coupling (default: 2)")

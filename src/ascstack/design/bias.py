@@ -231,7 +231,7 @@ class Bias:
     # 0.3 GHz the chokes short the drain and the series capacitor leaves the
     # load port almost lossless, so mu there is 1/|S22| and only a loss at the
     # load side lifts it.
-    load_shunt: float = None
+    load_shunt: float = 3e3
     load_shunt_width: float = 2 * UM
 
     # pin admittance (S) that the input match is sized for, match.PIN_ADMITTANCE when None

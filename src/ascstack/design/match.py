@@ -20,11 +20,13 @@ from ascstack.design.inductor import (FREQUENCY, Inductor, check_end_capacitance
                                       square_spiral_for)
 
 # Tile admittances at 2.45 GHz, typ, full mode, as the admittance bench prints
-# them (signoff sim signoff/drive.toml admittance --schematic --corner typ gave
-# 0.833 + j7.221 mS and 0.893 + j13.983 mS). Refresh both from that run
-# whenever the tile changes, since every value below follows from them.
-DRAIN_ADMITTANCE = complex(0.833e-3, 7.221e-3)
-PIN_ADMITTANCE = complex(0.893e-3, 13.983e-3)
+# them. Refresh both whenever the tile changes, since every value below
+# follows from them. The drain's is taken without the load shunt, which the
+# output match counts with the load: `ascstack sim drive --bench admittance
+# --corners typ --load-shunt none` gave 1.168 + j7.177 mS at the drain and
+# 0.957 + j14.090 mS at the pin.
+DRAIN_ADMITTANCE = complex(1.168e-3, 7.177e-3)
+PIN_ADMITTANCE = complex(0.957e-3, 14.090e-3)
 
 # Half the 100 ohm differential load, and the drain load that the large-signal
 # study chose (study/large_signal), the tile's default
@@ -306,7 +308,10 @@ def main(argv=None):
             pin = parse_admittance(options.pin_admittance)
         except DesignError as error:
             parser.error(str(error))
-    output = output_match()
+    # the tile's default load shunt sits across the load, as block drive sizes it
+    from ascstack.design.bias import Bias
+    shunt = Bias.__dataclass_fields__["load_shunt"].default
+    output = output_match(r_load=LOAD_R if shunt is None else LOAD_R * shunt / (LOAD_R + shunt))
     source = input_match(pin_admittance=pin)
     inductors = [("drain feed, OUTP to VDD", output.choke),
                  ("output match, OUTP to VDD", output.shunt_inductor),

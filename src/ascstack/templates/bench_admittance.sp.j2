@@ -15,6 +15,10 @@ Cpin probe_g inp 1
 Rload_p loadp 0 1e9
 Rload_n loadn 0 1e9
 Rin_n inn 0 50
+* INP reaches ground through capacitors alone, and without a DC path the
+* operating point failed (singular at the coupling capacitor) with the drain
+* left at 0 V. 1 Tohm adds 1e-9 mS to the pin.
+Rpin_dc inp 0 1e12
 
 .control
 set num_threads=1
