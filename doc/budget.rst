@@ -59,7 +59,8 @@ plan's figures are estimates. Where the schematic now fixes a part, the
 drawn area of that part comes from the project's own generators:
 ``ascstack prim cmim --c C --split 1 --report`` for each capacitor size and
 ``ascstack prim rppd --values 25.2k,70k,25.2k,19.6k --width 0.5u --report``
-for the level ladder. The arrays, rings, devices and straps keep the plan's
+for the level ladder and ``ascstack prim rppd --values 3k --width 2u --report``
+for a load shunt. The arrays, rings, devices and straps keep the plan's
 figures.
 
 .. list-table::
@@ -88,7 +89,10 @@ figures.
      - 727
    * - output series capacitors of the match
      - 2200 (2 x 1.5 pF)
-     - 4999 (2 x 3.58 pF at 2499.5 um2, for the 51 ohm drain load)
+     - 4403 (2 x 3.14 pF at 2201.5 um2, for the 51 ohm drain load)
+   * - load shunts, 2 x 3 kohm
+     - not listed
+     - 119 (2 x 59.6 um2)
    * - reference with start-up, replica, ladders and mirror legs
      - 2000
      - 2182 (the level ladder draws 250.3 um2 where the park resistor drew 68.6 um2)
@@ -100,13 +104,13 @@ figures.
      - 6000 (plan)
    * - total
      - 29700
-     - 31492
+     - 31015
 
-The budget is 1492 um2 (5 %) over the row. The drain load of the
+The budget is 1015 um2 (3.4 %) over the row. The drain load of the
 large-signal study is most of it: the output match reaches 51 ohm only with
-3.58 pF in series, where 80 ohm took 1.34 pF, and 47 ohm would take 8.8 pF
+3.14 pF in series, where 80 ohm took 1.34 pF, and 47 ohm would take 8.8 pF
 (12280 um2 for both sides). The smaller CG bypass gives back 2041 um2 of
 that. The plan names the VDD bypass as the first lever, to be set by
 simulation, and no bench has a supply path that could set it yet. At 5 pF
-the budget would be 29311 um2. Until such a bench sizes it, the area row
+the budget would be 28834 um2. Until such a bench sizes it, the area row
 stays listed in ``signoff/pending`` with this figure.

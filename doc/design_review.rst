@@ -67,12 +67,12 @@ the large-signal study is not. Rows that name a later step are held once that st
      - high
      - The park level is the mid node of the replica, which keeps an off CG near 0 V gate-source at
        every corner. As built, it sits 0.45 V above the replica's mid node (R3-1), and the parked
-       fraction is at most 4.4e-06 (slow, low mode) on the schematic (``signoff run
+       fraction is at most 8.1e-07 (slow, low mode) on the schematic (``signoff run
        signoff/drive.toml``, doc/drive.rst).
      - The own row ``parked_fraction`` of the ``op`` bench (the current of the parked
        cells over the mode current, at most 0.01 at every corner, on the schematic until the layout
        exists), build step 3 (driver schematic, bias and match), and the parked-cell current that
-       the stress bench prints at each mode's OCP1dB drive (at most 72 uA, at slow in low mode),
+       the stress bench prints at each mode's OCP1dB drive (at most 41 uA, at slow in mid mode),
        build step 6.
    * - DR-5
      - Switching CG units moves S21 through the Miller capacitance and the input match.
@@ -84,10 +84,14 @@ the large-signal study is not. Rows that name a later step are held once that st
      - The input match is kept at low Q with an rppd resistor at each CS gate, and at least 5 of the
        7 CG units stay on in every mode until the per-mode budget shows otherwise. The span comes
        from the CS current and the CG on level.
-     - The sp bench per mode at the corners and over 40 mismatch samples (spread at most 1.55 dB
-       on the schematic), and ``tests/test_input_capacitance.py``, which holds the CS gate
+     - The sp bench per mode at the corners and over 40 mismatch samples (spread at most 1.945 dB
+       at slow and 1.831 dB over the samples at typ, on the schematic of the large-signal study),
+       and ``tests/test_input_capacitance.py``, which holds the CS gate
        capacitance per mode against a Miller estimate (1.667 pF in full mode, 0.5 % more in low
-       mode), build step 4 (sp bench).
+       mode), build step 4 (sp bench). The input stage study (``study/input_stage``) confirmed the
+       finding from the other side: a 10 kohm gate feed with four coupling units raised the input's
+       Q and S21 by about 1 dB, but full mode gained 0.13 dB more than low mode, so the tile keeps
+       its 1 kohm feed and two units.
    * - DR-6
      - The CI time budget does not fit on 2 cores.
      - 12 transient decks (pcomp and stress at 3 corners, repeated for two halved-CG fault entries),
@@ -353,11 +357,14 @@ benches (build step 6) now run on the schematic, and their figures are in doc/dr
      - The on level does not follow VDD. The load line is paired with a higher on level or more
        current at slow, and the gain is taken back from the input match. A CG bypass sized as a
        divider, with gate-bulk held, is the stress lever.
-     - The large-signal study's first attempt (``study/large_signal``, ``sh
-       study/large_signal/run.sh 1``): pcomp and stress at slow and fast over 80 to 47 ohm with a
-       1 pF and a 0.5 pF bypass. No pair closes both ends (with 1 pF the fast CG peak is still
-       3.373 V at 47 ohm, and with 0.5 pF slow OCP1dB is under 12 dBm below 80 ohm), as the finding
-       says. The study goes on, and the schematic keeps its 80 ohm load until it ends.
+     - The large-signal study (``study/large_signal``). Its first attempt (``sh
+       study/large_signal/run.sh 1``) ran pcomp and stress at slow and fast over 80 to 47 ohm with a
+       1 pF and a 0.5 pF bypass, and no pair closed both ends, as the finding says. Attempts 3 and
+       7 paired a lower load with a higher on level (a 2-finger replica) and a smaller bypass. The
+       tile is drawn at 51 ohm and 0.5 pF, and ``signoff run signoff/drive.toml`` on the schematic
+       gives a CG peak of 3.254 V at fast and a full-mode OCP1dB of 12.36 dBm at slow. The gain
+       was not taken back from the input match, because the input stage study found that the gain
+       widens the spread (DR-5). S21 clears its row by 0.51 dB at slow.
    * - R4-2
      - Ladder steps made as the constant-gm current times an rppd resistance do not track the mid
        node.
@@ -368,10 +375,15 @@ benches (build step 6) now run on the schematic, and their figures are in doc/dr
      - high
      - Each step is a resistor ratio times a voltage that tracks the CS knee, and the park level
        moves with the parking mode's mid node.
-     - Not built yet: the per-mode on level of the large-signal study, with a bias-sizing test of
-       every tap and the park level at 3 corners and 4 crossings, and the sp bench at the two first
-       crossings printing the mid node minus the CS saturation voltage per mode. Pending row
-       ``plan:drive:on_level_per_mode``.
+     - Built. An rppd ladder across the replica's CG gives every tap as a share of the replica
+       CG's gate-source voltage, and EN2, which is off in low mode alone, selects low mode's on and
+       park taps (doc/drive.rst, Bias). ``tests/test_drive_levels.py`` runs the op bench at the
+       three corners and the six crossings of the plan and holds every tap at its share within
+       0.01, the mid node 0.1 V or more over the CS saturation voltage in every mode (0.34 V or
+       more in low mode), and the parked gates 0.25 V or more under the on gates. The op bench,
+       which finds the same operating point as the sp bench's small-signal run, prints the mid
+       node minus the CS saturation voltage per mode. The sp bench itself is not run at the
+       crossings yet (``plan:drive:crossings``).
    * - R4-3
      - A lower low-mode on level drags the park level down, and the parked gate-drain voltage rises.
      - fast, low mode, 80 ohm, span met (Vsw 1.04 V). The park may sit at most 0.45 V over a 0.77 V
@@ -381,10 +393,10 @@ benches (build step 6) now run on the schematic, and their figures are in doc/dr
      - The parked-gate edge is in the window. The load comes down to about 71 ohm or less, or the
        parked gates follow the drain at RF, decided with the area budget.
      - The stress bench in mid and low mode at every corner prints the parked gate-drain peak and
-       the parked cells' current (``<mode>_parked_vgd_peak_v``, ``<mode>_parked_ua``). On the
-       present schematic the peak is 3.840 V at fast in mid mode, under the ``stress_vgd`` row in
-       ``signoff/pending``. The choice between the lower load and follower capacitors is the
-       large-signal study's, with the area budget.
+       the parked cells' current (``<mode>_parked_vgd_peak_v``, ``<mode>_parked_ua``). With the
+       51 ohm load and low mode's park level moving with its mid node, the peak is at most
+       3.135 V (fast, mid mode) and 3.061 V in low mode, so the load is low enough and no follower
+       capacitor is drawn (doc/drive.rst, Parked gates and the drain peak).
    * - R4-4
      - The halved-CG estimate assumed that the full-mode knee does not depend on CG width.
      - Under the CS-knee mechanism, 7 to 5 CG units in full mode and 5 to 3 in low mode lower OCP1dB
@@ -395,8 +407,9 @@ benches (build step 6) now run on the schematic, and their figures are in doc/dr
        shows to move toward failing, and a miss is listed with the calculation. Codes are never
        chosen for the fault.
      - The ``halve_cg_largest`` entry in ``signoff/drive.toml`` (``tests/faults/halve_cg_largest.patch``)
-       against ``spec:stress_vds``, and the run of the faulty copy at three corners in doc/drive.rst,
-       which prints the change in span, full-mode OCP1dB and CG peak next to the estimate.
+       against ``spec:stress_vds``. On the large-signal study's schematic the row passes (3.254 V at
+       fast) and the faulty copy fails it (3.327 V), so signoff's faults check catches the fault.
+       doc/drive.rst prints the change in span, full-mode OCP1dB and CG peak next to the estimate.
    * - R4-5
      - The pcomp checks could not catch a factor of 2 in output power.
      - Compression is a ratio, and a single-ended clipping case misses a differential scale error.
@@ -425,8 +438,8 @@ benches (build step 6) now run on the schematic, and their figures are in doc/dr
      - 6 to 12 % more low-mode current takes the saving at fast from about 33 % to 25 to 29 %.
      - low
      - The trade is stated in the plan and the datasheet.
-     - pcomp prints ``dc_saving_pct`` at every corner (19.7 % to 20.8 % on the present schematic,
-       whose low mode draws 78 % of the full-mode current). The study's fourth attempt measured the
-       trade at slow: 20.8, 16.1 and 11.3 % of saving for a low-mode share of 0.78, 0.84 and 0.90,
-       which bought 0.18 and 0.33 dB of spread. Its statement in doc/drive.rst waits for the codes
-       and currents that the study chooses.
+     - pcomp prints ``dc_saving_pct`` at every corner. The study's fourth attempt measured the
+       trade at slow (20.8, 16.1 and 11.3 % of saving for a low-mode share of 0.78, 0.84 and 0.90,
+       for 0.18 and 0.33 dB of spread), and its seventh chose 0.84 with a larger low step, which
+       leaves 16.67 % at slow and 16.79 % at typ and fast. doc/drive.rst (Large signal) states the
+       trade.

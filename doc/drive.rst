@@ -34,7 +34,8 @@ Ports
      - drains of the cell arrays, fed through the off-tile chokes
    * - LOADP, LOADN
      - output
-     - far plate of the on-tile 1.5 pF series capacitor of the output match
+     - far plate of the on-tile 3.14 pF series capacitor of the output match, with a 3 kohm
+       ``rppd`` to VSS
    * - EN1, EN2, EN4
      - input
      - cell enables, 0 V or VDD, divided on the tile before any gate
@@ -162,8 +163,8 @@ the inverted enable, and a 0.5 pF bypass to VSS.
 **Capacitors.** Every capacitor is ``cap_cmim``. Units of 25.8 x 25.8 um
 (1.0 pF) make 2 pF of input coupling per side, 1 pF on the bias node and 8 pF
 across the supply. Each of the six CG gates has 0.5 pF (18.205 x 18.205 um).
-The series capacitors of the output match are 48.79 x 48.79 um (3.58 pF),
-as the match sizing gives them for the 51 ohm drain load.
+The series capacitors of the output match are 45.725 x 45.725 um (3.14 pF),
+as the match sizing gives them for the 51 ohm drain load and the load shunt.
 
 Power-up
 --------
@@ -241,80 +242,85 @@ feeds without the meters.
      - Parked fraction
    * - typ
      - full
-     - 22.22
-     - 45.95
-     - 0.980
-     - 2.341
-     - 1.423
-     - 0
-   * - typ
-     - mid
-     - 19.63
-     - 40.63
-     - 0.929
-     - 2.288
-     - 1.404
-     - 3.7e-08
-   * - typ
-     - low
-     - 17.69
-     - 36.65
-     - 0.877
-     - 2.246
-     - 1.389
-     - 3.8e-07
-   * - slow
-     - full
-     - 21.47
-     - 44.39
-     - 1.021
+     - 22.64
+     - 46.79
+     - 1.097
      - 2.486
-     - 1.520
+     - 1.537
+     - 0
+   * - typ
+     - mid
+     - 20.02
+     - 41.41
+     - 1.039
+     - 2.425
+     - 1.499
+     - 1.1e-08
+   * - typ
+     - low
+     - 18.80
+     - 38.93
+     - 0.793
+     - 2.163
+     - 1.245
+     - 9.5e-08
+   * - slow
+     - full
+     - 22.00
+     - 45.44
+     - 1.144
+     - 2.643
+     - 1.629
      - 0
    * - slow
      - mid
-     - 19.00
-     - 39.31
-     - 0.965
-     - 2.428
-     - 1.499
-     - 4.5e-07
+     - 19.51
+     - 40.33
+     - 1.086
+     - 2.583
+     - 1.593
+     - 1.0e-07
    * - slow
      - low
-     - 17.21
-     - 35.64
-     - 0.906
-     - 2.384
-     - 1.484
-     - 4.3e-06
+     - 18.29
+     - 37.86
+     - 0.824
+     - 2.304
+     - 1.321
+     - 8.1e-07
    * - fast
      - full
-     - 23.30
-     - 48.17
-     - 0.935
-     - 2.195
-     - 1.329
+     - 23.56
+     - 48.68
+     - 1.036
+     - 2.318
+     - 1.436
      - 0
    * - fast
      - mid
-     - 20.55
-     - 42.52
-     - 0.891
-     - 2.149
-     - 1.313
-     - 8.4e-10
+     - 20.79
+     - 42.98
+     - 0.985
+     - 2.264
+     - 1.404
+     - 3.3e-10
    * - fast
      - low
-     - 18.43
-     - 38.17
-     - 0.845
-     - 2.111
-     - 1.299
-     - 1.0e-08
+     - 19.57
+     - 40.51
+     - 0.758
+     - 2.022
+     - 1.168
+     - 3.3e-09
 
 The row of our own ``parked_fraction`` (at most 0.01) holds the greatest
 fraction over the modes and both sides. It is met at every corner, with
-4.3e-06 at slow in low mode.
+8.1e-07 at slow in low mode. Low mode's on level sits 0.26 to 0.34 V under
+full mode's and its park level 0.27 to 0.31 V lower, so its mid node is
+0.26 to 0.32 V lower. The op bench also prints each mode's mid node over the
+PSP model's saturation voltage of one CS finger (``<mode>_cs_headroom_v``):
+0.36, 0.34 and 0.38 V in low mode at typ, slow and fast and about 0.6 V in
+the others, so the small-signal point of every mode has its CS in saturation.
 
 DC terminal voltages
 --------------------
@@ -342,7 +348,7 @@ greatest magnitude of Vgs, Vgd, Vgb and Vds over the modes. The row of our own
      - 2.878
      - drain-source of the start-up load, drain at 0.72 V and source at 3.6 V
 
-The 269 hv devices include every array finger. The ``cap_cmim`` and ``rppd``
+The 272 hv devices include every array finger. The ``cap_cmim`` and ``rppd``
 instances are not MOS devices and carry no rating in the row.
 
 Match and inductors
@@ -362,12 +368,18 @@ and with the shunt inductor in parallel to VDD the drop is 0.071 V.
 Each side has a high-pass L-match at the drain: the on-tile series
 ``cap_cmim`` from OUTP to LOADP and an off-tile shunt inductor from OUTP to
 VDD, sized with sympy (``src/ascstack/design/match.py``) for the drain's own
-admittance and the choke, so that the drain sees 80 ohm (design review DR-9).
-The input has an off-tile shunt inductor at the source and a series inductor
-to INP, sized for the admittance at the pin. Both admittances are inputs to
-the sizing and come from the ``admittance`` bench at typ in full mode
-(``signoff sim signoff/drive.toml admittance --schematic --corner typ``).
-The tables below are printed by ``.venv/bin/python -m ascstack.design.match``.
+admittance and the choke, so that the drain sees the 51 ohm that the
+large-signal study chose. A 3 kohm ``rppd`` (2 x 22.945 um) from each load pin
+to VSS sits across the load, so the output match is sized for 50 ohm in
+parallel with 3 kohm and the drain keeps its 51 ohm. The shunt is there for
+mu at low frequency (see S-parameters). The input has an off-tile shunt
+inductor at the source and a series inductor to INP, sized for the
+admittance at the pin. Both admittances are inputs to the sizing and come
+from the ``admittance`` bench at typ in full mode (``ascstack sim drive
+--bench admittance --corners typ --load-shunt none``, since the output match
+counts the shunt with the load). The bench gives INP a 1 Tohm path to ground,
+because without it the operating point failed and left the drain at 0 V. The
+tables below are printed by ``.venv/bin/python -m ascstack.design.match``.
 
 .. list-table:: Inductors, per side
    :header-rows: 1
@@ -394,33 +406,33 @@ The tables below are printed by ``.venv/bin/python -m ascstack.design.match``.
      - 120
    * - ``lshunt``
      - output match, OUTP to VDD
-     - 4.5
-     - 225.6
+     - 5
+     - 241.4
      - 10
      - 5
-     - 4.729
+     - 5.935
      - 15
-     - 4.85
+     - 6.09
      - 70
    * - ``linshunt``
      - input match, source to VSS
      - 3
-     - 146.2
+     - 147.1
      - 10
      - 5
-     - 1.381
+     - 1.398
      - 15
-     - 1.42
+     - 1.43
      - 30
    * - ``linseries``
      - input match, source to INP
      - 4
-     - 192.7
+     - 191.4
      - 10
      - 5
-     - 3.087
+     - 3.043
      - 15
-     - 3.17
+     - 3.12
      - 60
 
 .. list-table:: Match values, per side
@@ -429,32 +441,40 @@ The tables below are printed by ``.venv/bin/python -m ascstack.design.match``.
    * - Value
      - At 2.45 GHz, typ, full mode
    * - drain admittance (input)
-     - 0.83 + j7.22 mS
+     - 1.17 + j7.18 mS
    * - pin admittance (input)
-     - 0.89 + j13.98 mS
+     - 0.957 + j14.090 mS
    * - series C, OUTP to LOADP
-     - 1.342 pF
+     - 3.144 pF
    * - series C as one cap_cmim
-     - 29.860 x 29.860 um, 1.342 pF
+     - 45.725 x 45.725 um, 3.143 pF
    * - output shunt L, solved
-     - 4.729 nH
+     - 5.934 nH
    * - input shunt L, solved
-     - 1.380 nH
+     - 1.398 nH
    * - input series L, solved
-     - 3.087 nH
+     - 3.042 nH
    * - impedance at the drain, fitted spirals
-     - 80.00 ohm at +0.01 deg
+     - 51.00 ohm at -0.00 deg
    * - impedance at the source, fitted spirals
-     - 49.96 ohm at -0.10 deg
+     - 49.94 ohm at -0.13 deg
    * - output network loss, drain to load
-     - 0.53 dB
+     - 0.28 dB
    * - input network loss, source to pin
-     - 3.27 dB
+     - 3.13 dB
+   * - input transfer loss, available power to pin
+     - 3.128 dB
+   * - least transfer loss of any two Q-15 inductors
+     - 3.110 dB at 1.477 nH shunt, 3.049 nH series
 
-The input network loses 3.27 dB at Q = 15, because the pin's real part is only
-4.6 ohm, close to the series inductor's own 3.2 ohm. The 1 kohm gate
-resistor keeps the gain, and S21 still clears its row, so the input is left
-at a Q near 15 for now. The series capacitor is sized at cap_typ only, and the
+The input network loses 3.13 dB at Q = 15, because the pin's own Q (about 15)
+is as high as the spirals'. The least that any pair of Q-15 spirals can give
+for this pin, matched or not, is 3.110 dB, so the match is within 0.02 dB of
+what the inductor model allows in this topology. The input stage study
+(``study/input_stage``) found 1 dB more S21 from a 10 kohm gate feed and four
+coupling units, but full mode gained 0.13 dB more than low mode, which the
+spread at slow cannot carry, so the input keeps its 1 kohm feed and two units
+(see Large signal). The series capacitor is sized at cap_typ only, and the
 match is not re-sized at the other corners.
 
 S-parameters
@@ -481,38 +501,45 @@ at full precision in ngspice's const plot. The figures come from
      - Spread
      - mu_min
    * - typ
-     - 15.82 / -18.8 / -5.0
-     - 14.95 / -17.5 / -5.2
-     - 14.30 / -17.1 / -5.1
-     - 1.52
-     - 1.00024
+     - 13.97 / -19.5 / -3.8
+     - 13.04 / -17.8 / -4.0
+     - 12.17 / -16.1 / -4.0
+     - 1.798
+     - 1.035
    * - slow
-     - 14.09 / -16.4 / -4.6
-     - 13.24 / -15.6 / -4.8
-     - 12.55 / -15.2 / -4.7
-     - 1.54
-     - 1.00029
+     - 12.45 / -16.8 / -3.7
+     - 11.53 / -15.7 / -3.9
+     - 10.51 / -14.2 / -3.8
+     - 1.945
+     - 1.032
    * - fast
-     - 17.67 / -23.1 / -5.5
-     - 16.79 / -20.9 / -5.9
-     - 16.16 / -20.6 / -5.8
-     - 1.51
-     - 1.00019
+     - 15.59 / -25.3 / -3.9
+     - 14.66 / -21.9 / -4.1
+     - 13.94 / -19.7 / -4.2
+     - 1.645
+     - 1.039
 
 Over the 40 mismatch samples at typ (seeds 1 to 40, every mode of a sample on
-the same draw) the spread lies between 1.492 dB and 1.554 dB, and the least
-S21 between 13.98 dB and 14.56 dB. The rows ``s21_min`` (at least 10 dB),
-``s21_spread`` and ``s21_spread_mismatch`` (at most 2 dB) and ``mu_min``
-(at least 1) are met on the schematic at every corner.
+the same draw) the spread lies between 1.764 dB and 1.831 dB. The rows
+``s21_min`` (at least 10 dB), ``s21_spread`` and ``s21_spread_mismatch`` (at
+most 2 dB) and ``mu_min`` (at least 1) are met on the schematic at every
+corner. The spread at slow, 1.945 dB, is the row with the least margin.
 
-mu is least at the 0.1 GHz end of the sweep in every mode and corner, where
-the match inductors are nearly lossless shorts and the two-port approaches a
-lossless network, for which mu is exactly 1. The margin there is 2e-4, which
-comes from the inductors' series R, not from the tile.
+mu is least at the 0.1 GHz end of the sweep in every mode and corner. There
+the chokes and the shunt inductor short the drain and the series capacitor
+leaves the load port nearly lossless, and with S12 S21 near -190 dB mu is
+1/|S22|. Before the load shunt it was 1.002, and no loss at the gate or the
+drain could move it. The 3 kohm shunt at each load pin gives |S22| = 0.968
+and mu = 1.03 there for 0.08 dB of S21 at 2.45 GHz (``study/input_stage``).
+The 40 samples move mu by 0.0002 only, since passive parts set it.
 
-The low mode draws 78 % of the full-mode current. At 70 % a scratch run put
-the spread at 2.0 dB, on the row, so the low mode was raised and the DC saving
-fell to about 22 %, under the 30 % of the stretch row ``dc_saving``.
+In one mismatch sample (seed 23 at typ) ngspice's direct Newton step settled
+on a false operating point in low mode, with a CS gate at -1e17 V and 10 A of
+supply current, and gave a spread of 59 dB. The bench now asks for gmin
+stepping (``.option noopiter``), which finds the true point, and it prints no
+figure if any mode draws under 1 mA or over 500 mA of supply current.
+``tests/test_sp_false_point.py`` holds that stop just inside and just past
+both bounds.
 
 Characterisation runs
 ~~~~~~~~~~~~~~~~~~~~~
@@ -521,10 +548,9 @@ Characterisation runs
 the corners and mismatch, without judging them. Each bench runs once at every
 corner of ``signoff/drive.limits.toml`` without mismatch and, with ``--mc N``,
 N more times at typ with the kit's mismatch sections and seeds 1 to N.
-``taskset -c 0,1 .venv/bin/ascstack sim drive --bench sp --corners
-typ,slow,fast --mc 40`` made 43 runs in 53 s and gave the same sp figures as
-the signoff run above. The plot below is ``build/sim/plots/sp_typ.png`` of
-that run, kept as ``doc/figures/drive_sp_typ.png``.
+``.venv/bin/ascstack sim drive --bench op,pcomp,stress,sp --corners
+typ,slow,fast`` gave the same figures as the signoff run above, and the plots
+below come from that run (``build/sim/plots``), kept in ``doc/figures``.
 
 .. image:: figures/drive_sp_typ.png
    :alt: S21, S11 and S22 per mode against frequency at typ, and mu below
@@ -534,11 +560,11 @@ The reference current hardly moves between corners (94.92, 95.10 and
 k' and the rise of the rppd's resistance at slow offset each other. The square
 law with k' fitted at each corner predicts 13 % more at slow than at typ, so
 that hand model does not carry across corners, and ``tests/test_sim.py`` keeps
-that comparison as a listed miss. The on level (2.34, 2.49 and 2.20 V) and the
-full-mode CS current (22.2, 21.5 and 23.3 mA) are what show that each run got
-its own corner. Over 40 samples at typ the power-up ratio runs from 0.948 to
-1.050 (``ascstack sim drive --bench sp,op,power_up --corners typ,slow,fast
---mc 40``), because the mismatch moves the reference's own current against
+that comparison as a listed miss. The on level (2.49, 2.64 and 2.32 V) and the
+full-mode CS current (22.6, 22.0 and 23.6 mA) are what show that each run got
+its own corner. Over 40 samples at typ the power-up ratio ran from 0.948 to
+1.050 on the schematic before the large-signal study (``ascstack sim drive
+--bench sp,op,power_up --corners typ,slow,fast --mc 40``), because the mismatch moves the reference's own current against
 the fixed sizing value. The ``power_up`` row is held without samples, and a
 row that compares the end current with the same run's operating point would
 stand up to mismatch better.
@@ -556,7 +582,8 @@ Cross-checks, all in ``tests/``:
   shift of one CS finger, equal over the modes and different between seeds 1
   and 2, in ``test_sp_bench.py``.
 - The CS gate capacitance per side, from an ``.ac`` run, against a Miller
-  estimate from the operating point: 1.667, 1.672 and 1.676 pF measured
+  estimate from the operating point (on the schematic before the large-signal
+  study): 1.667, 1.672 and 1.676 pF measured
   against 1.610, 1.617 and 1.630 pF estimated in full, mid and low mode
   (design review DR-5), in ``test_input_capacitance.py``. The change from full
   to low is 0.5 %, so the input match does not detune between the modes.
@@ -582,104 +609,19 @@ The gain is the output power over the available input power, and OCP1dB is
 the output power where it has fallen 1 dB below the lowest level's gain,
 interpolated between levels. PAE uses the available input power and the
 supply power averaged over the same periods, and the quiescent power is read
-at the operating point with no drive. The figures below come from
-``taskset -c 0,1 signoff run signoff/drive.toml`` on the schematic, and
-``ascstack sim drive --bench pcomp,stress --corners typ,slow,fast`` gave the
-same values.
+at the operating point with no drive.
 
-.. list-table:: Compression per mode, schematic
-   :header-rows: 1
+The figures per mode and corner are in the table of Large signal below.
 
-   * - Corner
-     - Mode
-     - Gain (dB)
-     - OCP1dB (dBm)
-     - Input at OCP1dB (dBm)
-     - PAE (%)
-     - Quiescent (mW)
-   * - typ
-     - full
-     - 15.79
-     - 14.22
-     - -0.57
-     - 15.84
-     - 151.6
-   * - typ
-     - mid
-     - 14.93
-     - 13.02
-     - -0.91
-     - 13.48
-     - 134.1
-   * - typ
-     - low
-     - 14.27
-     - 11.90
-     - -1.37
-     - 11.49
-     - 120.9
-   * - slow
-     - full
-     - 14.07
-     - 13.15
-     - 0.08
-     - 14.04
-     - 133.2
-   * - slow
-     - mid
-     - 13.21
-     - 11.99
-     - -0.22
-     - 11.97
-     - 117.9
-   * - slow
-     - low
-     - 12.53
-     - 10.86
-     - -0.67
-     - 10.11
-     - 106.9
-   * - fast
-     - full
-     - 17.65
-     - 15.27
-     - -1.38
-     - 17.60
-     - 173.4
-   * - fast
-     - mid
-     - 16.77
-     - 14.07
-     - -1.70
-     - 15.05
-     - 153.1
-   * - fast
-     - low
-     - 16.13
-     - 13.08
-     - -2.05
-     - 13.28
-     - 137.4
-
-``ocp1db_full`` (at least 12 dBm) is met at every corner, with 13.15 dBm at
-slow. The span from full to low mode is 2.32, 2.29 and 2.19 dB at typ, slow
-and fast, about half of the 4 dB that ``ocp1db_span`` asks for. The stretch
-rows miss as well: PAE in full mode is 14.04 % at slow against 15 %, and the
-DC saving of low mode is 19.7 % to 20.8 % against 30 %. The large-signal study
-(``study/large_signal``) is where the load line, the codes, the currents and
-the on levels are chosen to close the span. Mismatch moves these figures
-little: over three samples at typ (``ascstack sim drive --bench pcomp
---corners typ --mc 3``, seeds 1 to 3) the span ran from 2.27 to 2.34 dB and
-full-mode OCP1dB from 14.21 to 14.51 dBm.
-
-The plot is ``build/sim/plots/pcomp_typ.png`` of that ``ascstack sim`` run,
-kept as ``doc/figures/drive_pcomp_typ.png``.
+The plot is ``build/sim/plots/pcomp_typ.png`` of the ``ascstack sim`` run
+named under Characterisation runs, kept as ``doc/figures/drive_pcomp_typ.png``.
 
 .. image:: figures/drive_pcomp_typ.png
    :alt: gain, PAE and supply power against output power per mode at typ
 
 The waveforms of the stress bench at each mode's OCP1dB drive show the CS
-knee setting compression at every corner. At the current peak the mid node
+knee setting compression at every corner. On the schematic before the
+large-signal study (80 ohm, 1 pF bypass), at the current peak the mid node
 falls to 0.58, 0.64 and 0.52 V (full mode at typ, slow and fast) while the CS
 gate rises to 1.60, 1.74 and 1.45 V. With the CS threshold at 0.64, 0.65 and
 0.61 V, and the saturation voltage that the operating point gives at about
@@ -699,7 +641,7 @@ Cross-checks of the compression figures, all in ``tests/``:
   (``test_pcomp.py``). A factor of 2 in power would be 3 dB off.
 - The gain at the lowest level against the sp bench's S21 at 2.45 GHz, per
   mode at typ, slow and fast, within 0.3 dB (``test_pcomp_bench.py``). The
-  two tables above and in S-parameters agree within 0.03 dB.
+  tables of S-parameters and Large signal agree within 0.03 dB.
 - A transient at exactly the interpolated full-mode OCP1dB drive at typ reads
   1 dB of compression within 0.2 dB, its supply power agrees with ngspice's
   own average of the supply current within 0.5 %, and its output power with
@@ -722,95 +664,20 @@ length and any listing line or net that it cannot read. It prints the peak
 of every terminal pair of the 269 hv devices and writes them per device and
 mode to ``stress_peaks.csv``.
 
-.. list-table:: Peak terminal voltages (V) at each mode's OCP1dB drive, schematic, same signoff run
-   :header-rows: 1
-
-   * - Corner
-     - Mode
-     - Vgs
-     - Vgd
-     - Vgb
-     - Vds
-   * - typ
-     - full
-     - 2.349
-     - 2.628
-     - 2.827
-     - 3.444
-   * - typ
-     - mid
-     - 2.827
-     - 3.199
-     - 2.828
-     - 3.296
-   * - typ
-     - low
-     - 2.827
-     - 3.010
-     - 2.830
-     - 3.201
-   * - slow
-     - full
-     - 2.487
-     - 2.737
-     - 2.810
-     - 2.870
-   * - slow
-     - mid
-     - 2.813
-     - 2.813
-     - 2.814
-     - 2.814
-   * - slow
-     - low
-     - 2.813
-     - 2.815
-     - 2.815
-     - 2.815
-   * - fast
-     - full
-     - 2.639
-     - 3.132
-     - 2.738
-     - 4.080
-   * - fast
-     - mid
-     - 2.738
-     - 3.840
-     - 2.739
-     - 3.889
-   * - fast
-     - low
-     - 2.738
-     - 3.628
-     - 2.741
-     - 3.776
-
-The CG devices set every Vds peak (drain at OUTP, source at the mid node) and
-every Vgd peak above 3 V, where the parked cell's CG is the worst in mid and
-low mode. The gate-source and gate-bulk peaks of about 2.8 V come from the
-switch logic (the PMOS of the EN2 inverter, whose gate sees the divided
-enable against the internal rail, and the NMOS of the EN2 switch), and they
-hardly move with the drive. Where a mode's peaks all read about 2.81 V at slow, the switch
-logic sets them too. ``stress_vgs`` and ``stress_vgb`` are met at every
-corner. ``stress_vds`` misses at typ (3.444 V in full mode) and at fast
-(4.080 V), and ``stress_vgd`` misses at fast (3.840 V, the parked CG1 gate in
-mid mode). The drain-bulk peak, which holds no row, reaches 4.87, 4.32 and
-5.47 V, and the source-bulk peak 1.70 V at the internal rail. The least drawn
-length is 0.5 um, on the PMOS of the enable inverters, exactly their rated
-length.
-
-The parked cells carry 37.3 and 21.4 uA at typ (low and mid mode), 72.1 and
-32.1 uA at slow and 18.9 and 17.0 uA at fast, averaged over the drive's
-periods, against a CS current near 20 mA. The figure comes from the parked
-CG devices' own current vectors, which only the schematic has (see
-``signoff/pending``).
+The peaks per mode and corner, with the device that sets each, are in the
+table of Large signal below. The drain-bulk peak, which holds no row, reaches
+4.38, 3.97 and 4.82 V at typ, slow and fast, and the source-bulk peak 1.70 V
+at the internal rail. The least drawn length is 0.5 um, on the PMOS of the
+enable inverters, exactly their rated length. The parked cells carry 35 and
+6 uA at typ (mid and low mode), 41 and 13 uA at slow and 36 and 2 uA at
+fast, averaged over the drive's periods, against a CS current near 20 mA.
+The figure comes from the parked CG devices' own current vectors, which only
+the schematic has (see ``signoff/pending``).
 
 The plot is ``build/sim/plots/stress_fast_full_p.png`` of the same
-``ascstack sim`` run, kept as ``doc/figures/drive_stress_fast.png``. The CG
-gates swing about 0.34 V in phase with the drain through their bypass, and
-the drain peak of 5.47 V against a mid node of 1.39 V at the same instant
-gives the 4.08 V of ``stress_vds``.
+``ascstack sim`` run, kept as ``doc/figures/drive_stress_fast.png``. It shows
+the drain, the mid node and the CG gates of side P in full mode at fast,
+where ``stress_vds`` has its peak of 3.254 V.
 
 .. image:: figures/drive_stress_fast.png
    :alt: drain, mid node and CG gates of side P at fast, full mode, at OCP1dB
@@ -821,6 +688,178 @@ and ``tests/test_stress_bench.py`` holds the full-mode CG Vds peak at typ to
 the drain minus the mid node read from a pcomp run at the same drive, within
 10 mV once the feed drop of the pcomp bench is added back.
 
+Large signal
+------------
+
+The large-signal study (``study/large_signal``) chose the load line, the
+codes, the currents and the on levels that put every mode inside the stack's
+window at typ, slow and fast: a 51 ohm drain load per side, a 0.5 pF CG
+bypass, a 2-finger replica, low mode's levels 0.18 of the replica CG's
+gate-source voltage under the others' and low mode at 84 % of full mode's
+current. The codes stay as they were built, because parking the 4-unit cell
+in low mode (low=011) cost spread and parked current in the study.
+
+.. list-table:: Modes as chosen, typ
+   :header-rows: 1
+
+   * - Mode
+     - Code (EN4 EN2 EN1)
+     - CS current per side, sized (mA)
+     - On level (V)
+     - Park level (V)
+     - Mid node (V)
+   * - full
+     - 111
+     - 22.0
+     - 2.486
+     - (nothing parked)
+     - 1.097
+   * - mid
+     - 110
+     - 19.4
+     - 2.425
+     - 1.499
+     - 1.039
+   * - low
+     - 101
+     - 18.5
+     - 2.163
+     - 1.245
+     - 0.793
+
+The table below gives, per mode and corner, the small-signal gain and OCP1dB
+of the pcomp bench, the PAE at the mode's OCP1dB, the quiescent supply power
+and the four peak terminal voltages of the stress bench at the mode's OCP1dB
+drive, each with the device that sets it. It comes from ``.venv/bin/ascstack
+sim drive --bench op,pcomp,stress,sp --corners typ,slow,fast``, and
+``taskset -c 0-3 signoff run signoff/drive.toml`` on the same schematic gave
+the same row figures.
+
+.. list-table:: Large signal per mode, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - Gain (dB)
+     - OCP1dB (dBm)
+     - PAE (%)
+     - Quiescent (mW)
+     - Vgs peak (V)
+     - Vgd peak (V)
+     - Vgb peak (V)
+     - Vds peak (V)
+   * - typ
+     - full
+     - 13.95
+     - 13.24
+     - 11.99
+     - 154.4
+     - 2.833 (select inverter PMOS)
+     - 2.869 (CG4 switch PMOS, side N)
+     - 2.880 (CG4 gate, side N)
+     - 2.838 (EN4 inverter PMOS)
+   * - typ
+     - mid
+     - 13.02
+     - 11.90
+     - 9.86
+     - 136.7
+     - 2.834 (select inverter PMOS)
+     - 2.834 (select inverter PMOS)
+     - 2.834 (select inverter PMOS)
+     - 2.838 (EN4 inverter PMOS)
+   * - typ
+     - low
+     - 12.15
+     - 9.00
+     - 5.57
+     - 128.5
+     - 2.829 (select inverter NMOS)
+     - 2.829 (select inverter PMOS)
+     - 2.829 (select inverter NMOS)
+     - 2.836 (EN4 inverter PMOS)
+   * - slow
+     - full
+     - 12.43
+     - 12.36
+     - 11.01
+     - 136.3
+     - 2.811 (select inverter PMOS)
+     - 2.998 (CG4 switch PMOS, side N)
+     - 3.012 (CG4 gate, side N)
+     - 2.816 (EN4 inverter PMOS)
+   * - slow
+     - mid
+     - 11.50
+     - 11.07
+     - 9.05
+     - 121.0
+     - 2.814 (select inverter PMOS)
+     - 2.924 (CG4 switch PMOS, side N)
+     - 2.939 (CG4 gate, side N)
+     - 2.818 (EN4 inverter PMOS)
+   * - slow
+     - low
+     - 10.48
+     - 8.16
+     - 5.04
+     - 113.6
+     - 2.814 (select inverter NMOS)
+     - 2.814 (select inverter PMOS)
+     - 2.814 (select inverter NMOS)
+     - 2.816 (EN4 inverter PMOS)
+   * - fast
+     - full
+     - 15.57
+     - 14.19
+     - 13.15
+     - 175.2
+     - 2.745 (select inverter PMOS)
+     - 2.744 (select inverter PMOS)
+     - 2.745 (select inverter PMOS)
+     - 3.254 (CG, side P)
+   * - fast
+     - mid
+     - 14.63
+     - 12.83
+     - 10.83
+     - 154.7
+     - 2.746 (select inverter PMOS)
+     - 3.135 (parked CG1 gate, side P)
+     - 2.746 (select inverter PMOS)
+     - 3.141 (CG, side P)
+   * - fast
+     - low
+     - 13.92
+     - 10.03
+     - 6.31
+     - 145.8
+     - 2.740 (select inverter NMOS)
+     - 3.061 (parked CG2 gate, side P)
+     - 2.740 (select inverter NMOS)
+     - 3.186 (CG, side P)
+
+Every binding row holds at every corner. Full-mode OCP1dB is least at slow
+(12.36 dBm) and the span least at fast (4.16 dB). The CG sets the Vds peak
+at fast (3.254 V, drain at OUTP against the mid node) and the parked CG1 gate
+the Vgd peak in mid mode (3.135 V). The CG4 gate's own RF swing over its
+0.5 pF bypass sets the Vgb peak at slow (3.012 V, gate against the grounded
+bulk). The rest come from the switch logic on the internal rail and hardly
+move with the drive. The load is low enough that the parked gates hold their
+gate-drain rating with a hard bypass, so no follower capacitors are drawn.
+
+The DC saving and the spread pull against each other (design review R4-7).
+Low mode's lower on level gives the span for less gain than a lower current
+would, but it still takes gain, and low mode's current was raised from 78 %
+to 84 % of full mode's to hold the spread at slow under 2 dB. That takes the
+DC saving from about 21 % to 16.7 % (``dc_saving_pct``, 16.67 % at slow and
+16.79 % at typ and fast), against the 30 % of the stretch row. The study's
+attempt 4 measured the slope: 0.06 of share buys about 0.18 dB of spread and
+costs about 4.5 points of saving. The stretch row ``pae_full`` misses too
+(11.0 % at slow to 13.2 % at fast against 15 %), because the smaller bypass
+and the lower load line that the stress rows need lower the full-mode
+OCP1dB. Neither stretch row gates anything.
+
 The halved-CG fault
 -------------------
 
@@ -829,12 +868,13 @@ draws every CG finger of the 4-unit cell at half its width, so full mode runs
 on 5 CG units' worth and low mode on 3. Each narrower CG needs more
 gate-source voltage at the current peak, which pulls the mid node onto the CS
 knee sooner. The fault is entered against ``stress_vds``, because the span
-grows under it. The pcomp rows below come from ``ascstack sim drive --bench
-pcomp --corners typ,slow,fast`` run in a copy of the project with the patch
-applied (``patch -p1``), and the CG peak from signoff's own fault run in
-``taskset -c 0,1 signoff run signoff/drive.toml``.
+grows under it. ``taskset -c 0-3 signoff run signoff/drive.toml`` runs it and
+sees the row fail on the faulty copy, at 3.327 V at fast against 3.254 V on
+the good schematic. The table comes from ``ascstack sim drive --bench
+pcomp,stress --corners typ,slow,fast`` run in a copy of the project with the
+patch applied (``patch -p1``), against the same command on the schematic.
 
-.. list-table:: Change under the fault, faulty copy minus the schematic
+.. list-table:: Change under the fault, faulty copy minus the schematic (faulty figure in brackets)
    :header-rows: 1
 
    * - Figure
@@ -843,37 +883,34 @@ applied (``patch -p1``), and the CG peak from signoff's own fault run in
      - fast
      - Plan's estimate
    * - ``ocp1db_span_db``
-     - +0.84 (3.16)
-     - +0.76 (3.05)
-     - +0.76 (2.95)
+     - +1.08 (5.33)
+     - +0.92 (5.12)
+     - +1.09 (5.26)
      - about +0.5
    * - ``ocp1db_full_dbm``
-     - -0.57 (13.65)
-     - -0.74 (12.41)
-     - -0.32 (14.95)
+     - -0.56 (12.68)
+     - -0.73 (11.64)
+     - -0.34 (13.85)
      - about -0.85
    * - low-mode OCP1dB (dBm)
-     - -1.41 (10.49)
-     - -1.50 (9.36)
-     - -1.08 (12.00)
+     - -1.64 (7.36)
+     - -1.65 (6.52)
+     - -1.43 (8.60)
      - about -1.4
-   * - full-mode CG ``vds_peak_v``
-     - +0.034 (3.478)
-     - +0.027 (2.897)
-     - +0.062 (4.142)
+   * - full-mode ``vds_peak_v``
+     - -0.004 (2.834)
+     - -0.004 (2.812)
+     - +0.072 (3.327)
      - about +0.010
 
 The span grows, as the plan expects, so it cannot catch the fault. The CG
-peak rises by 27 to 62 mV, three to six times the plan's n Vt ln(7/5). The
+peak at fast rises by 72 mV, seven times the plan's n Vt ln(7/5). The
 estimate takes only the CG's gate-source shift at the current peak, but the
-Vds peak comes at the drain's crest, where the mid node follows the CG gate.
-With half the gate-drain capacitance the CG4 gate swings less through its
-bypass (its crest is 2.41 V against 2.53 V at fast), so the mid node's crest
-falls from 1.41 V to 1.30 V while the drain's falls only from 5.47 V to
-5.41 V. ``stress_vds`` already fails on the schematic at typ
-and fast, so signoff's faults check reports that the row can catch nothing,
-and the fault stands in ``signoff/pending`` under its own name until the row
-passes on the good design.
+Vds peak comes at the drain's crest, where the mid node follows the CG gate,
+and with half the gate-drain capacitance the CG4 gate swings less through its
+bypass. At typ and slow the full-mode peak is set by the switch logic, not
+the CG, so it does not move. The faulty copy also takes full-mode OCP1dB at
+slow under its 12 dBm row (11.64 dBm), a second row that would catch it.
 
 Parked gates and the drain peak
 -------------------------------
@@ -881,50 +918,54 @@ Parked gates and the drain peak
 A parked CG gate is the lowest gate on the shared drain, so it sees the
 largest gate-drain voltage of the stack. The op bench prints, for every mode
 that parks a cell, the margin 3.3 V - (expected drain peak - park level). The
-expected peak is VDD plus the swing that the planned drain load of 80 ohm per
-side (design review DR-9) takes from the mode's CS current, or the swing down
-to the CG's knee (mid node plus 0.3 V) where that is less.
+expected peak is VDD plus the swing that the 51 ohm drain load per side takes
+from the mode's CS current, or the swing down to the CG's knee (mid node plus
+0.3 V) where that is less.
 
-.. list-table:: Park margin, same run
+.. list-table:: Park margin, ``ascstack sim drive --bench op,pcomp,stress,sp --corners typ,slow,fast``
    :header-rows: 1
 
    * - Corner
      - Mode
      - Expected peak (V)
      - Margin (V)
+     - Parked gate-drain peak at OCP1dB (V)
    * - typ
      - mid
-     - 4.870
-     - -0.166
+     - 4.321
+     - 0.478
+     - 2.635
    * - typ
      - low
-     - 4.715
-     - -0.026
+     - 4.259
+     - 0.286
+     - 2.608
    * - slow
      - mid
-     - 4.520
-     - 0.280
+     - 3.995
+     - 0.898
+     - 2.160
    * - slow
      - low
-     - 4.377
-     - 0.407
+     - 3.933
+     - 0.688
+     - 2.178
    * - fast
      - mid
-     - 5.244
-     - -0.631
+     - 4.660
+     - 0.044
+     - 3.135
    * - fast
      - low
-     - 5.074
-     - -0.475
+     - 4.598
+     - -0.130
+     - 3.061
 
-The estimate is negative at typ and at fast in both parking modes. The
-stress bench measures the parked gate-drain peak at each mode's OCP1dB drive
-(``<mode>_parked_vgd_peak_v``): 3.199 and 3.010 V at typ (mid and low mode),
-2.609 and 2.451 V at slow, and 3.840 and 3.628 V at fast. At OCP1dB the
-drain peaks lower than the estimate takes (4.66 V against 4.87 V at typ in mid
-mode), and the parked gate rises about 0.07 V with it through its bypass, so
-the estimate was pessimistic at typ, where both modes hold 3.3 V. The misses
-at fast stand under
-``stress_vgd`` in ``signoff/pending``. The fix that the plan keeps for this
-case, a parked gate that follows the drain at RF through a small capacitor to
-the mid node, is weighed in the large-signal study.
+The estimate is negative only at fast in low mode. The stress bench measures
+the parked gate-drain peak at each mode's OCP1dB drive
+(``<mode>_parked_vgd_peak_v``, last column), which holds 3.3 V in every mode
+and corner, because at OCP1dB the drain peaks lower than the estimate takes
+and the parked gate rises with it through its bypass. Low mode's park level
+moves down with its mid node (see Bias), and the 51 ohm load keeps the swing
+small enough, so the parked gates keep their hard bypass and no follower
+capacitor is drawn.

@@ -88,14 +88,23 @@ sizing (`src/ascstack/design/bias.py`) and the mode table:
     .venv/bin/ascstack block drive --cells 1,2,4 --modes low=101,mid=110,full=111
 
 It writes `build/spice/drive.spice` and the benches under `build/benches/`, and
-prints the CS current of each mode. `--drain-load 51` sizes the output match
-for 51 ohm at each drain in place of 80 ohm (the on-tile series capacitor and
-the bench's shunt inductor), and `--cg-bypass 0.5p` draws each CG gate's
-bypass at 0.5 pF in place of 1 pF. `--replica-fingers 2` draws the replica
-that sets the CG on and park levels with 2 CS fingers in place of 4, which
-raises both levels, and `--shares low=0.84` sets low mode's CS current to 0.84
-of full mode's in place of 0.78. The large-signal study
-(`study/large_signal/`) sweeps them. `make drive` does the same with these
+prints the CS current of each mode. The design options change the tile from
+the point that the large-signal study (`study/large_signal/`) and the input
+stage study (`study/input_stage/`) chose, which the defaults draw:
+
+| Option | Default | What it sets |
+|---|---|---|
+| `--drain-load` | 51 | drain load of one side that the output match is sized for (ohm) |
+| `--cg-bypass` | 0.5p | bypass capacitor of each CG gate |
+| `--replica-fingers` | 2 | CS fingers of the replica that sets the on and park levels; fewer raise both |
+| `--shares` | low=0.84,mid=0.88 | CS current of a mode against full mode's |
+| `--low-step` | 0.18 | low mode's on and park levels under the others', as a share of the replica CG's gate-source voltage |
+| `--gate-resistance` | 1k | rppd bias feed of each CS gate |
+| `--input-units` | 2 | 1 pF cap_cmim units of each input coupling |
+| `--load-shunt` | 3k | rppd from each load pin to VSS, or none |
+| `--pin-admittance` | the admittance bench's | pin admittance that the input match is sized for, G+jB in mS |
+
+`make drive` does the same with these
 defaults, and `signoff run signoff/drive.toml` holds the schematic to the rows
 of `signoff/drive.toml` until the driver is laid out.
 
@@ -172,7 +181,7 @@ cluster is not built.
 | `--mc` | mismatch samples at the typical corner, at least 1 | none |
 | `--jobs` | ngspice runs at a time, at least 1 | the cores that the process may use |
 | `--extracted` | netlist to simulate in place of the schematic | the schematic |
-| `--modes`, `--drain-load`, `--cg-bypass`, `--replica-fingers`, `--shares` | as for `block drive` | as there |
+| `--modes` and the design options above | as for `block drive` | as there |
 | `--kit`, `--build` | as for the pair | |
 | `--out` | results folder | `BUILD/sim` |
 

@@ -300,3 +300,45 @@ CG peak at fast (66 mV, against 34 mV with 0.55 pF), the row that guards the
 devices' own rating. It pays with the least S21 (10.48 dB at slow), which
 the input stage gives back, and with 17 mdB of spread against the 0.55 pF
 case. A 0.17 step would leave more spread margin but only 0.05 dB of span.
+
+## The input stage
+
+The levers above spend gain, and the plan takes it back from the input match. `study/input_stage` ran that study on the attempt 6
+design (51 ohm, 0.75 pF, step 0.164). Its input match already lost within
+0.03 dB of the least that two Q-15 spirals give for the pin (3.22 dB against
+3.196 dB), and the gain came instead from a 10 kohm gate feed and four
+coupling units: 0.95 to 1.15 dB of S21 at 2.45 GHz. Full mode gained about
+0.13 dB more than low mode, though, and the spread at slow, with 40 mdB of
+margin at the chosen point, cannot carry that. More low-mode current could
+buy it back (attempt 7's slope gives 0.07 more share, with the DC saving
+falling to about 10 %), so the trade is S21 margin against DC saving.
+We keep the 1 kohm feed and two coupling units, because S21 already clears
+its row by 0.4 dB at slow, and take only the study's 3 kohm load shunt, which
+lifts mu at 0.1 GHz from 1.002 to about 1.03 for 0.08 dB of S21 and of
+OCP1dB.
+
+## Sign-off of the chosen point
+
+`taskset -c 0-3 signoff run signoff/drive.toml` on the schematic with these
+defaults (the chosen point and the 3 kohm load shunt) passes every binding
+row at typ, slow and fast and over the 40 samples.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| ocp1db_full | at least 12 dBm | 12.36 dBm | slow |
+| ocp1db_span | at least 4 dB | 4.16 dB | fast (4.20 at slow, 4.24 at typ) |
+| s21_min | at least 10 dB | 10.51 dB | slow, low mode |
+| s21_spread | at most 2 dB | 1.945 dB | slow |
+| s21_spread_mismatch | at most 2 dB | 1.831 dB | typ, sample 15 |
+| mu_min | at least 1 | 1.032 | slow, 0.1 GHz |
+| stress_vgs | at most 3.3 V | 2.834 V | typ, the select inverter |
+| stress_vgd | at most 3.3 V | 3.135 V | fast, mid mode, the parked CG1 gate |
+| stress_vgb | at most 3.3 V | 3.012 V | slow, full mode, a CG4 gate |
+| stress_vds | at most 3.3 V | 3.254 V | fast, full mode, the CG |
+
+The stretch rows miss: pae_full is 11.0 % at slow and dc_saving 16.7 %. The
+same run gave the rows of our own as met (parked_fraction 8.1e-07,
+dc_terminal_max 2.878 V, power_up 1.0003 to 1.0072). The narrowest margins
+are the spread at slow (55 mdB), the CG peak at fast (46 mV) and the span at
+fast (0.16 dB). The area budget is the cost: the series capacitors of the
+51 ohm match put it 3.4 % over its row (doc/budget.rst).
