@@ -443,3 +443,27 @@ benches (build step 6) now run on the schematic, and their figures are in doc/dr
        for 0.18 and 0.33 dB of spread), and its seventh chose 0.84 with a larger low step, which
        leaves 16.67 % at slow and 16.79 % at typ and fast. doc/drive.rst (Large signal) states the
        trade.
+
+The large-signal study (``study/large_signal``) and the input stage study
+(``study/input_stage``) changed the schematic as follows, each change against
+the finding it answers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Answers
+   * - 51 ohm drain load in place of 80 ohm, and a 0.5 pF CG bypass in place of 1 pF
+     - R4-1 and DR-2 (the CG drain-source peak at fast), with R4-3 (the parked gate-drain peak)
+   * - 2-finger replica, which raises the on and park levels
+     - R4-1 (full-mode OCP1dB at slow, which the lower load and smaller bypass cost)
+   * - Level ladder with low mode's own on and park taps, selected by EN2
+     - R4-2 (taps that track the CS knee) and R4-3 (a park level that moves with the mid node)
+   * - Low mode at 84 % of full mode's current
+     - R4-7 (the spread at slow, paid for in DC saving)
+   * - Input kept at a 1 kohm feed and two coupling units
+     - DR-5 (a higher-Q input gained about 1 dB of S21 but 0.13 dB more in full mode than in low)
+   * - 3 kohm rppd from each load pin to VSS
+     - No finding of this review. The plan asked for a low-frequency loss at the gate or drain to
+       lift mu off 1.0002 at 0.1 GHz, but mu there is 1/|S22|, which only a loss on the load side
+       can move. The shunt gives 1.032 at slow for 0.08 dB of S21.
