@@ -267,6 +267,32 @@ def strap(current, layer, length, top, name, kit, build, report):
         click.echo(f"drawn area        {_area(gds, cell.name):10.3f} um2")
 
 
+# design options of the drive tile, taken by block drive and sim drive alike
+DESIGN_OPTIONS = [
+    click.option("--drain-load", default=None, help="drain load of one side that the output match is sized for, "
+                 "e.g. 48 (default: 51 ohm)"),
+    click.option("--cg-bypass", default=None, help="bypass capacitor of each CG gate, e.g. 0.75p (default: 0.5 pF)"),
+    click.option("--replica-fingers", type=int, default=None,
+                 help="CS fingers of the replica that sets the on and park levels; fewer raise both (default: 2)"),
+    click.option("--shares", default=None, help="CS current of a mode against full mode's, e.g. low=0.85 "
+                 "(default: low=0.84,mid=0.88)"),
+    click.option("--low-step", type=float, default=None,
+                 help="low mode's on and park levels under the others', as a share of the replica's CG "
+                 "gate-source voltage (default: 0.18)"),
+    click.option("--gate-resistance", default=None, help="bias feed of each CS gate, e.g. 2k (default: 1 kohm)"),
+    click.option("--load-shunt", default=None, help="rppd from each load pin to VSS, e.g. 2.5k, or none (default: 3 kohm)"),
+    click.option("--pin-admittance", default=None, help="pin admittance that the input match is sized for, "
+                 "G+jB in mS as the admittance bench prints it, e.g. 0.915+j13.998 (default: match.PIN_ADMITTANCE)"),
+    click.option("--input-units", type=int, default=None, help="1 pF cap_cmim units of each input coupling (default: 2)"),
+]
+
+
+def design_options(command):
+    for option in reversed(DESIGN_OPTIONS):
+        command = option(command)
+    return command
+
+
 @main.group()
 def block():
     """Compose a tile from the primitives."""
@@ -276,33 +302,16 @@ def block():
 @click.option("--cells", "weights", default=DEFAULT_CELLS, show_default=True, help="weights of the three cells")
 @click.option("--modes", default=DEFAULT_MODES, show_default=True,
               help="enable code of each mode, read as EN4 EN2 EN1")
-@click.option("--drain-load", default=None, help="drain load of one side that the output match is sized for, "
-              "e.g. 48 (default: 51 ohm)")
-@click.option("--cg-bypass", default=None, help="bypass capacitor of each CG gate, e.g. 0.75p (default: 0.5 pF)")
-@click.option("--replica-fingers", type=int, default=None,
-              help="CS fingers of the replica that sets the on and park levels; fewer raise both (default: 2)")
-@click.option("--shares", default=None, help="CS current of a mode against full mode's, e.g. low=0.85 "
-              "(default: low=0.84,mid=0.88)")
-@click.option("--low-step", type=float, default=None,
-              help="low mode's on and park levels under the others', as a share of the replica's CG "
-              "gate-source voltage (default: 0.18)")
-@click.option("--gate-resistance", default=None, help="bias feed of each CS gate, e.g. 2k (default: 1 kohm)")
-@click.option("--load-shunt", default=None, help="rppd from each load pin to VSS, e.g. 2.5k, or none (default: 3 kohm)")
-@click.option("--pin-admittance", default=None, help="pin admittance that the input match is sized for, "
-              "G+jB in mS as the admittance bench prints it, e.g. 0.915+j13.998 (default: match.PIN_ADMITTANCE)")
-@click.option("--input-units", type=int, default=None, help="1 pF cap_cmim units of each input coupling (default: 2)")
+@design_options
 @click.option("--kit", default=KIT, show_default=True, help="process kit")
 @click.option("--build", default="build", show_default=True, type=click.Path(file_okay=False))
-def drive(weights, modes, drain_load, cg_bypass, replica_fingers, shares, low_step, gate_resistance, load_shunt,
-          pin_admittance, input_units, kit, build):
+def drive(weights, modes, kit, build, **design):
     """The multimode differential cascode driver: schematic netlist."""
     from ascstack.block import drive as tile
 
     try:
         _check_kit(kit)
-        array, bias = tile.plan(weights, modes, **_design_options(drain_load, cg_bypass, replica_fingers, shares,
-                                                                  low_step, gate_resistance, load_shunt,
-                                                                  pin_admittance, input_units))
+        array, bias = tile.plan(weights, modes, **_design_options(**design))
     except DesignError as error:
         _fail(str(error))
     spice = tile.render(array, bias, build)
@@ -313,8 +322,8 @@ def drive(weights, modes, drain_load, cg_bypass, replica_fingers, shares, low_st
                    f"{bias.mode_current(name) * 1e3:6.2f} mA")
 
 
-def _design_options(drain_load, cg_bypass, replica_fingers, shares, low_step, gate_resistance, load_shunt=None,
-                    pin_admittance=None, input_units=None):
+def _design_options(drain_load, cg_bypass, replica_fingers, shares, low_step, gate_resistance, load_shunt,
+                    pin_admittance, input_units):
     """The design options of block drive as tile.plan takes them, each None when not given."""
     from ascstack.block import drive as tile
     from ascstack.prim import cmim, rppd
@@ -350,20 +359,11 @@ def sim():
 @click.option("--extracted", type=click.Path(), default=None,
               help="netlist to simulate in place of the schematic, e.g. from signoff extract")
 @click.option("--modes", default=DEFAULT_MODES, show_default=True, help="as for block drive")
-@click.option("--drain-load", default=None, help="as for block drive")
-@click.option("--cg-bypass", default=None, help="as for block drive")
-@click.option("--replica-fingers", type=int, default=None, help="as for block drive")
-@click.option("--shares", default=None, help="as for block drive")
-@click.option("--low-step", type=float, default=None, help="as for block drive")
-@click.option("--gate-resistance", default=None, help="as for block drive")
-@click.option("--load-shunt", default=None, help="as for block drive")
-@click.option("--pin-admittance", default=None, help="as for block drive")
-@click.option("--input-units", type=int, default=None, help="as for block drive")
+@design_options
 @click.option("--kit", default=KIT, show_default=True, help="process kit")
 @click.option("--build", default="build", show_default=True, type=click.Path(file_okay=False))
 @click.option("--out", default=None, type=click.Path(file_okay=False), help="results folder (default: BUILD/sim)")
-def sim_drive(bench_names, corners, mc, jobs, extracted, modes, drain_load, cg_bypass, replica_fingers, shares,
-              low_step, gate_resistance, load_shunt, pin_admittance, input_units, kit, build, out):
+def sim_drive(bench_names, corners, mc, jobs, extracted, modes, kit, build, out, **design):
     """Run the drive benches over corners and mismatch samples.
 
     Each bench runs once at every corner without mismatch, and MC more times at
@@ -398,10 +398,7 @@ def sim_drive(bench_names, corners, mc, jobs, extracted, modes, drain_load, cg_b
         plots = runner.load_plots() if any(bench.name in runner.PLOTTED for bench in benches) else None
         if shutil.which("ngspice") is None:
             raise runner.SimError("ngspice is not on PATH")
-        array, bias = tile.plan(DEFAULT_CELLS, modes, **_design_options(drain_load, cg_bypass, replica_fingers,
-                                                                         shares, low_step, gate_resistance,
-                                                                         load_shunt, pin_admittance,
-                                                                         input_units))
+        array, bias = tile.plan(DEFAULT_CELLS, modes, **_design_options(**design))
     except (runner.SimError, DesignError) as error:
         _fail(str(error))
 
