@@ -214,8 +214,8 @@ class Bias:
     # both levels.
     replica_cs_fingers: int = 2
 
-    # Planned drain load of one side (design review DR-9) and the CG's
-    # saturation voltage, which set the expected drain peak of a mode.
+    # Drain load of one side (study/large_signal) and the CG's saturation
+    # voltage, which set the expected drain peak of a mode.
     drain_load: float = 51.0
     cg_knee: float = 0.3
 
