@@ -274,37 +274,36 @@ def resistor_ohms(line):
     return rppd_ohms(width, length)
 
 
-def test_load_shunt_draws_an_rppd_from_each_load_pin(tmp_path):
-    from ascstack.design import match
-
-    result, build = run(tmp_path, "--load-shunt", "3k", "--drain-load", "51")
+@pytest.mark.parametrize("option, value, ohms, lines", [
+    ("--load-shunt", "2.5k", 2500, [["xrload_p", "LOADP", "VSS", "VSS", "rppd"],
+                                    ["xrload_n", "LOADN", "VSS", "VSS", "rppd"]]),
+    ("--gate-resistance", "10k", 10e3, [["xrgate_p", "vbias", "gcs_p", "VSS", "rppd"],
+                                        ["xrgate_n", "vbias", "gcs_n", "VSS", "rppd"]]),
+])
+def test_resistor_options_size_both_sides(tmp_path, option, value, ohms, lines):
+    result, build = run(tmp_path, option, value)
     assert result.exit_code == 0, result.output
     _, body = subckt((build / "spice" / "drive.spice").read_text(), "drive")
-    shunts = [line for line in body if line.startswith("xrload")]
-    assert [line.split()[:5] for line in shunts] == [["xrload_p", "LOADP", "VSS", "VSS", "rppd"],
-                                                      ["xrload_n", "LOADN", "VSS", "VSS", "rppd"]]
-    assert all(resistor_ohms(line) == pytest.approx(3000, rel=0.002) for line in shunts)
+    drawn = [line for line in body if line.split()[0] in (lines[0][0], lines[1][0])]
+    assert [line.split()[:5] for line in drawn] == lines
+    assert all(resistor_ohms(line) == pytest.approx(ohms, rel=0.002) for line in drawn)
+
+
+def test_load_shunt_keeps_the_drain_load(tmp_path):
+    from ascstack.design import match
+
+    result, build = run(tmp_path, "--load-shunt", "2.5k")
+    assert result.exit_code == 0, result.output
     # the output match takes the shunt across the load, so the drain keeps its 51 ohm
-    sized = match.output_match(r_load=50 * 3000 / 3050, r_drain=51)
+    sized = match.output_match(r_load=50 * 2500 / 2550, r_drain=51)
     assert sized.drain_impedance().real == pytest.approx(51, rel=0.01)
-    netlist = (build / "spice" / "drive.spice").read_text()
-    assert f"xcout_p OUTP LOADP {sized.series_cmim.spice}" in netlist
+    assert f"xcout_p OUTP LOADP {sized.series_cmim.spice}" in (build / "spice" / "drive.spice").read_text()
 
 
 def test_default_load_shunt_is_3_kohm(built):
     _, body = subckt((built / "spice" / "drive.spice").read_text(), "drive")
     shunts = [line for line in body if line.startswith("xrload")]
     assert len(shunts) == 2 and all(resistor_ohms(line) == pytest.approx(3000, rel=0.002) for line in shunts)
-
-
-def test_gate_resistance_sizes_both_gate_feeds(tmp_path):
-    result, build = run(tmp_path, "--gate-resistance", "10k")
-    assert result.exit_code == 0, result.output
-    _, body = subckt((build / "spice" / "drive.spice").read_text(), "drive")
-    feeds = [line for line in body if line.startswith("xrgate")]
-    assert [line.split()[:5] for line in feeds] == [["xrgate_p", "vbias", "gcs_p", "VSS", "rppd"],
-                                                     ["xrgate_n", "vbias", "gcs_n", "VSS", "rppd"]]
-    assert all(resistor_ohms(line) == pytest.approx(10e3, rel=0.002) for line in feeds)
 
 
 @pytest.mark.parametrize("units", [1, 4, 8])
@@ -336,7 +335,6 @@ def test_pin_admittance_resizes_the_input_match(tmp_path):
 def test_pin_admittance_takes_a_negative_susceptance():
     assert tile.parse_admittance("0.9-j1.5") == pytest.approx(complex(0.9e-3, -1.5e-3))
     assert tile.parse_admittance(" 1e0 + j 14 ") == pytest.approx(complex(1e-3, 14e-3))
-
 
 
 def test_load_shunt_none_draws_none(tmp_path):

@@ -126,23 +126,19 @@ def samples(root, case):
 def mu_sweep(path):
     """Frequencies (Hz) and Edwards-Sinsky mu of a Touchstone file."""
     import numpy
-    import skrf
+    from ascstack.sim import sparams
 
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path} is missing")
     try:
-        network = skrf.Network(str(path))
-    except Exception as error:
+        two_port = sparams.read_touchstone(path)
+    except sparams.SparamError as error:
         raise TableError(f"{path} is no two-port Touchstone file: {error}") from None
-    s = network.s
-    if s.ndim != 3 or s.shape[1:] != (2, 2) or not len(s):
-        raise TableError(f"{path} is no two-port Touchstone file")
-    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
-    mu = (1 - abs(s[:, 0, 0]) ** 2) / (abs(s[:, 1, 1] - numpy.conj(s[:, 0, 0]) * delta) + abs(s[:, 0, 1] * s[:, 1, 0]))
+    mu = sparams.mu(two_port.s)
     if not numpy.all(numpy.isfinite(mu)):
         raise TableError(f"{path} gives a mu that is not finite")
-    return network.f, mu
+    return two_port.frequency, mu
 
 
 def band_mu(root, case, floor_ghz):

@@ -177,13 +177,9 @@ class InputMatch:
 
     def transfer_loss_db(self, r_source=SOURCE_R):
         """Available source power over power into the pin's conductance, fitted spirals."""
-        omega = 2 * math.pi * self.frequency
         shunt, series = self.shunt_inductor, self.series_inductor
-        pin = self.pin_admittance + 1j * omega * series.c_end
-        branch = 1 / (series.impedance(self.frequency) + 1 / pin)
-        node = 1 / shunt.impedance(self.frequency) + 1j * omega * (shunt.c_end + series.c_end) + branch
-        pin_v = branch / pin / (1 + r_source * node)
-        return 10 * math.log10(1 / (4 * r_source) / (abs(pin_v) ** 2 * self.pin_admittance.real))
+        return _transfer_loss_db(self.pin_admittance, shunt.impedance(self.frequency), series.impedance(self.frequency),
+                                 shunt.c_end, series.c_end, r_source, self.frequency)
 
     def network_loss_db(self):
         """Power into the match over power into the pin's conductance."""
@@ -194,21 +190,26 @@ class InputMatch:
         return 10 * math.log10((1 / self.source_impedance()).real / into_pin)
 
 
+def _transfer_loss_db(pin_admittance, shunt_z, series_z, c_shunt, c_series, r_source, frequency):
+    """Available power of a source behind r_source over power into the pin's conductance."""
+    omega = 2 * math.pi * frequency
+    pin = pin_admittance + 1j * omega * c_series
+    branch = 1 / (series_z + 1 / pin)
+    node = 1 / shunt_z + 1j * omega * (c_shunt + c_series) + branch
+    # source of 1 V open circuit behind r_source
+    pin_v = branch / pin / (1 + r_source * node)
+    into_pin = abs(pin_v) ** 2 * pin_admittance.real
+    return 10 * math.log10(1 / (4 * r_source) / into_pin)
+
+
 def input_transfer_loss_db(pin_admittance, shunt_l, series_l, r_source=SOURCE_R, frequency=FREQUENCY, q=Q,
                            c_shunt=INPUT_SHUNT_C_END, c_series=INPUT_SERIES_C_END):
     """Available source power over power into the pin's conductance, for a shunt and a series
     inductor of Q q (series R from q at frequency) with their end capacitances."""
     omega = 2 * math.pi * frequency
     loss = 0 if q == math.inf else 1 / q
-    pin = pin_admittance + 1j * omega * c_series
-    branch = 1 / (omega * series_l * (loss + 1j) + 1 / pin)
-    node = 1 / (omega * shunt_l * (loss + 1j)) + 1j * omega * (c_shunt + c_series) + branch
-    # source of 1 V open circuit behind r_source
-    node_v = 1 / (1 + r_source * node)
-    pin_v = node_v * branch / pin
-    into_pin = abs(pin_v) ** 2 * pin_admittance.real
-    available = 1 / (4 * r_source)
-    return 10 * math.log10(available / into_pin)
+    return _transfer_loss_db(pin_admittance, omega * shunt_l * (loss + 1j), omega * series_l * (loss + 1j),
+                             c_shunt, c_series, r_source, frequency)
 
 
 def least_input_transfer_loss_db(pin_admittance, r_source=SOURCE_R, frequency=FREQUENCY, q=Q,
