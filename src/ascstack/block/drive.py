@@ -81,9 +81,7 @@ def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fing
     modes = mode_table.parse_modes(modes_text, weights)
     bias = Bias(modes=modes)
     if drain_load is not None:
-        if not (isinstance(drain_load, (int, float)) and math.isfinite(drain_load) and drain_load > 0):
-            raise DesignError(f"drain load {drain_load!r} ohm is not a positive resistance")
-        bias.drain_load = float(drain_load)
+        bias.drain_load = _resistance(drain_load, "drain load")
     if cg_bypass is not None:
         bias.cg_bypass = square_cmim(cg_bypass)
     if replica_fingers is not None:
@@ -99,17 +97,11 @@ def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fing
             raise DesignError(f"low step {low_step!r} is not a number")
         bias.low_step = float(low_step)
     if gate_resistance is not None:
-        if isinstance(gate_resistance, bool) or not isinstance(gate_resistance, (int, float)) \
-                or not math.isfinite(gate_resistance) or gate_resistance <= 0:
-            raise DesignError(f"gate resistance {gate_resistance!r} ohm is not a positive resistance")
-        bias.gate_resistance = float(gate_resistance)
+        bias.gate_resistance = _resistance(gate_resistance, "gate resistance")
     if load_shunt == math.inf:
         bias.load_shunt = None
     elif load_shunt is not None:
-        if isinstance(load_shunt, bool) or not isinstance(load_shunt, (int, float)) \
-                or not math.isfinite(load_shunt) or load_shunt <= 0:
-            raise DesignError(f"load shunt {load_shunt!r} ohm is not a positive resistance")
-        bias.load_shunt = float(load_shunt)
+        bias.load_shunt = _resistance(load_shunt, "load shunt")
     if input_units is not None:
         if isinstance(input_units, bool) or not isinstance(input_units, int) \
                 or not 1 <= input_units <= INPUT_UNITS:
@@ -136,6 +128,12 @@ def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fing
     bias.load_resistor
     bias.series_cap = matches(bias)[0].series_cmim
     return array, bias
+
+
+def _resistance(value, label):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise DesignError(f"{label} {value!r} ohm is not a positive resistance")
+    return float(value)
 
 
 def codes(array, modes):
