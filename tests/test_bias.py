@@ -86,7 +86,7 @@ def test_divider_by_hand():
 #   segments 0.16, 0.52, 0.16, 0.16 of 140 kohm = 22.4, 72.8, 22.4, 22.4 kohm
 #   22.4 kohm: l = (22400 - 2 x 35e-6 / 0.5e-6) x 0.512 / 260 = 43.835 um
 def test_ladder_by_hand():
-    tile = design(park_ratio=0.32, low_step=0.16)
+    tile = design(park_ratio=0.32, low_step=0.16, on_step=0)
     assert tile.ladder_fractions == pytest.approx([0.16, 0.52, 0.16, 0.16])
     assert [segment.ohms for segment in tile.ladder] == pytest.approx([22.4e3, 72.8e3, 22.4e3, 22.4e3], rel=1e-4)
     assert tile.ladder[0].l == pytest.approx(43.835 * UM, abs=1e-9)
@@ -106,9 +106,30 @@ def test_ladder_refuses_taps_out_of_order(values, words):
         design(**values).ladder
 
 
+# On step 0.06 splits the top segment at 0.06 and 0.10 of the ladder: 8.4 and 14.0 kohm
+def test_on_step_splits_the_top_segment():
+    tile = design(park_ratio=0.32, low_step=0.16, on_step=0.06)
+    assert tile.ladder_fractions == pytest.approx([0.06, 0.10, 0.52, 0.16, 0.16])
+    assert [segment.ohms for segment in tile.ladder][:2] == pytest.approx([8.4e3, 14.0e3], rel=1e-4)
+    assert tile.ladder_taps[:2] == [("vrep", "von_rest"), ("von_rest", "von_low")]
+    assert tile.on_rest == "von_rest"
+    assert design(on_step=0).on_rest == "vrep" and len(design(on_step=0).ladder) == 4
+
+
+@pytest.mark.parametrize("on_step, words", [(-0.001, "on step -0.001 must lie from 0"),
+                                            (0.16, "on step 0.16 must lie from 0 up to under the low step 0.16")])
+def test_on_step_refused_past_its_bounds(on_step, words):
+    with pytest.raises(DesignError, match=words):
+        design(low_step=0.16, on_step=on_step).ladder
+
+
+def test_on_step_taken_just_inside_its_bounds():
+    assert design(low_step=0.16, on_step=0.1599).ladder_fractions[1] == pytest.approx(0.0001)
+
+
 def test_ladder_takes_a_step_just_under_its_bounds():
-    assert design(low_step=0.3199).ladder_fractions[3] == pytest.approx(0.0001)
-    assert design(park_ratio=0.6, low_step=0.3999).ladder_fractions[1] == pytest.approx(0.0001)
+    assert design(low_step=0.3199, on_step=0).ladder_fractions[3] == pytest.approx(0.0001)
+    assert design(park_ratio=0.6, low_step=0.3999, on_step=0).ladder_fractions[1] == pytest.approx(0.0001)
 
 
 @pytest.mark.parametrize("modes, selected", [

@@ -201,13 +201,13 @@ def test_drain_load_resizes_the_output_match(tmp_path):
     assert netlist.count(f"VSS {bypass.spice}") == 6
 
 
-# the large-signal study's point (51 ohm, 0.5 pF, two replica fingers, low step 0.18, low share 0.84)
-# with the input stage study's load shunt and the input as it was
+# the large-signal study's point (51 ohm, 0.5 pF, two replica fingers, low share 0.84) with the input
+# stage study's load shunt, the input as it was, and the crossings study's trim, low step and on step
 def test_defaults_are_the_studies_point(tmp_path):
     _, plain = run(tmp_path / "plain")
     _, given = run(tmp_path / "given", "--drain-load", "51", "--cg-bypass", "0.5p", "--replica-fingers", "2",
-                   "--low-step", "0.18", "--shares", "low=0.84,mid=0.88", "--load-shunt", "3k",
-                   "--gate-resistance", "1k", "--input-units", "2")
+                   "--low-step", "0.22", "--on-step", "0.07", "--shares", "low=0.84,mid=0.88",
+                   "--load-shunt", "3k", "--gate-resistance", "1k", "--input-units", "2", "--full-trim", "1.5k")
     assert (plain / "spice" / "drive.spice").read_text() == (given / "spice" / "drive.spice").read_text()
     assert (plain / "spice" / "bench_parts.spice").read_text() == (given / "spice" / "bench_parts.spice").read_text()
     assert "xcg4p_bypass cg4_p VSS cap_cmim w=18.205u l=18.205u" in (plain / "spice" / "drive.spice").read_text()
@@ -241,13 +241,14 @@ def test_shares_set_the_mode_currents(tmp_path):
 def test_low_mode_levels_come_from_the_ladder_through_its_enable(built):
     _, body = subckt((built / "spice" / "drive.spice").read_text(), "drive")
     nets = {line.split()[0]: line.split()[1:5] for line in body}
-    assert [nets[f"xladder{index}"][:2] for index in range(1, 5)] == \
-        [["vrep", "von_low"], ["von_low", "vpark_rest"], ["vpark_rest", "vpark_low"], ["vpark_low", "vmid_replica"]]
+    assert [nets[f"xladder{index}"][:2] for index in range(1, 6)] == \
+        [["vrep", "von_rest"], ["von_rest", "von_low"], ["von_low", "vpark_rest"], ["vpark_rest", "vpark_low"],
+         ["vpark_low", "vmid_replica"]]
     assert nets["xreplica_cg"][:3] == ["vrep", "vrep", "vmid_replica"]
     assert nets["xmirror_replica"][0] == "vrep"
     # EN2 is off in low mode alone, so en2_b is high there and en2_bb in the others
     assert nets["xinv_select"][:2] == ["en2_b", "en2_bb"]
-    assert nets["xon_rest"] == ["von", "en2_b", "vrep", "vrep"]
+    assert nets["xon_rest"] == ["von", "en2_b", "von_rest", "vrep"]
     assert nets["xon_low"] == ["von", "en2_bb", "von_low", "vrep"]
     assert nets["xpark_rest"] == ["vpark", "en2_bb", "vpark_rest", "VSS"]
     assert nets["xpark_low"] == ["vpark", "en2_b", "vpark_low", "VSS"]

@@ -6,7 +6,6 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from ascstack.block import drive as tile
-from ascstack.design.bias import Bias
 from ascstack.sim import runner
 from helpers import drive_build, run_deck
 
@@ -41,14 +40,16 @@ def test_every_condition_printed_every_level(levels):
 
 @pytest.mark.parametrize("name", CONDITIONS)
 def test_taps_hold_their_share_of_the_replica(levels, name):
-    sized = Bias(modes={"low": {4, 1}, "mid": {4, 2}, "full": {4, 2, 1}})
+    _, sized = tile.plan("1,2,4", "low=101,mid=110,full=111")
     figures = levels[name]
     for mode in ("low", "mid", "full"):
         top, bottom = figures[f"{mode}_vrep_v"], figures[f"{mode}_vmid_replica_v"]
         span = top - bottom
-        step = sized.low_step if mode == "low" else 0
-        assert (top - figures[f"{mode}_von_v"]) / span == pytest.approx(step, abs=0.01), mode
-        assert (figures[f"{mode}_vpark_v"] - bottom) / span == pytest.approx(sized.park_ratio - step, abs=0.01), mode
+        on_step = sized.low_step if mode == "low" else sized.on_step
+        park_step = sized.low_step if mode == "low" else 0
+        assert (top - figures[f"{mode}_von_v"]) / span == pytest.approx(on_step, abs=0.01), mode
+        assert (figures[f"{mode}_vpark_v"] - bottom) / span == pytest.approx(sized.park_ratio - park_step,
+                                                                            abs=0.01), mode
 
 
 @pytest.mark.parametrize("name", CONDITIONS)

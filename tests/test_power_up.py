@@ -102,12 +102,15 @@ def test_both_cases_in_one_run(tmp_path):
     stops = [value(stop) for _, stop in runs]
     assert len(stops) == 2
     assert math.isclose(stops[0], drive.RAMP_EDGE + drive.SETTLE) and math.isclose(stops[1], drive.SETTLE)
+    live = script.index("\nop\n")
     ramp, held = script.index("tran "), script.rindex("tran ")
-    switch = script.index("alterparam held = 1")
+    assert script.index("alterparam held = 1") < live < script.index("alterparam held = 0") < ramp
+    switch = script.index("alterparam held = 1", ramp)
     assert ramp < switch < script.index("reset", switch) < held
     assert len(re.findall(r"^tran", script, re.MULTILINE)) == 2
     assert re.search(r"^\.param held = 0$", deck, re.MULTILINE)
-    for name in ("ramp_end_ua", "held_end_ua", "ramp_t90_us", "held_t90_us", "startup_end_ua", "power_up_ratio"):
+    for name in ("live_ua", "ramp_end_ua", "held_end_ua", "ramp_t90_us", "held_t90_us", "startup_end_ua",
+                 "power_up_ratio", "power_up_sizing_ratio"):
         assert f'"{name} = $' in script, name
 
 

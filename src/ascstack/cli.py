@@ -278,12 +278,17 @@ DESIGN_OPTIONS = [
                  "(default: low=0.84,mid=0.88)"),
     click.option("--low-step", type=float, default=None,
                  help="low mode's on and park levels under the others', as a share of the replica's CG "
-                 "gate-source voltage (default: 0.18)"),
+                 "gate-source voltage (default: 0.22)"),
+    click.option("--on-step", type=float, default=None,
+                 help="full and mid mode's on level under the replica's gate, as a share of the replica's CG "
+                 "gate-source voltage (default: 0.07)"),
     click.option("--gate-resistance", default=None, help="bias feed of each CS gate, e.g. 2k (default: 1 kohm)"),
     click.option("--load-shunt", default=None, help="rppd from each load pin to VSS, e.g. 2.5k, or none (default: 3 kohm)"),
     click.option("--pin-admittance", default=None, help="pin admittance that the input match is sized for, "
                  "G+jB in mS as the admittance bench prints it, e.g. 0.915+j13.998 (default: match.PIN_ADMITTANCE)"),
     click.option("--input-units", type=int, default=None, help="1 pF cap_cmim units of each input coupling (default: 2)"),
+    click.option("--full-trim", default=None, help="rppd from each CS gate to the bias node, switched in full mode "
+                 "alone, e.g. 2.2k, or none (default: 1.5 kohm)"),
 ]
 
 
@@ -322,8 +327,8 @@ def drive(weights, modes, kit, build, **design):
                    f"{bias.mode_current(name) * 1e3:6.2f} mA")
 
 
-def _design_options(drain_load, cg_bypass, replica_fingers, shares, low_step, gate_resistance, load_shunt,
-                    pin_admittance, input_units):
+def _design_options(drain_load, cg_bypass, replica_fingers, shares, low_step, on_step, gate_resistance,
+                    load_shunt, pin_admittance, input_units, full_trim):
     """The design options of block drive as tile.plan takes them, each None when not given."""
     from ascstack.block import drive as tile
     from ascstack.prim import cmim, rppd
@@ -337,9 +342,10 @@ def _design_options(drain_load, cg_bypass, replica_fingers, shares, low_step, ga
     farads = None if cg_bypass is None else cmim.capacitance_f(cg_bypass, "--cg-bypass")
     pin = None if pin_admittance is None else tile.parse_admittance(pin_admittance)
     return dict(drain_load=ohms(drain_load, "--drain-load"), cg_bypass=farads, replica_fingers=replica_fingers,
-                shares_text=shares, low_step=low_step, gate_resistance=ohms(gate_resistance, "--gate-resistance"),
+                shares_text=shares, low_step=low_step, on_step=on_step, gate_resistance=ohms(gate_resistance, "--gate-resistance"),
                 load_shunt=math.inf if load_shunt == "none" else ohms(load_shunt, "--load-shunt"),
-                pin_admittance=pin, input_units=input_units)
+                pin_admittance=pin, input_units=input_units,
+                full_trim=math.inf if full_trim == "none" else ohms(full_trim, "--full-trim"))
 
 
 @main.group()
@@ -350,8 +356,8 @@ def sim():
 @sim.command("drive")
 @click.option("--bench", "bench_names", required=True,
               help="benches to run, e.g. sp,pcomp,stress")
-@click.option("--corners", default=None, help="corners of signoff/drive.limits.toml, e.g. typ,slow,fast "
-              "(default: every corner there)")
+@click.option("--corners", default=None, help="corners of signoff/drive.limits.toml or crossings of "
+              "the operating range, e.g. typ,slow,ff_hot_low (default: every locked corner)")
 @click.option("--mc", type=int, default=None,
               help="mismatch samples with seeds 1 to N, run at the typical corner only "
               "(leave out for none, 0 is refused)")
@@ -387,7 +393,8 @@ def sim_drive(bench_names, corners, mc, jobs, extracted, modes, kit, build, out,
             raise runner.SimError(f"--jobs {jobs}: give one job or more")
         benches = runner.parse_benches(bench_names)
         defined = runner.read_corners()
-        chosen = runner.pick_corners(corners, defined)
+        chosen = runner.pick_corners(corners, runner.with_crossings(defined, tile.CROSSINGS)) \
+            if corners is not None else list(defined.values())
         typical = runner.typical_corner(defined, required=bool(mc))
         if mc and typical not in chosen:
             raise runner.SimError(f"--mc runs its samples at the typical corner {typical.name}, "

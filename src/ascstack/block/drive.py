@@ -63,7 +63,8 @@ def parse_admittance(text):
 
 
 def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fingers=None, shares_text=None,
-         low_step=None, gate_resistance=None, load_shunt=None, pin_admittance=None, input_units=None):
+         low_step=None, gate_resistance=None, load_shunt=None, pin_admittance=None, input_units=None,
+         full_trim=None, on_step=None):
     """The array and the bias of the tile, or DesignError before anything is written.
 
     drain_load (ohm) re-sizes the output match for that drain load, cg_bypass
@@ -75,7 +76,10 @@ def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fing
     gate_resistance (ohm) sizes each CS gate's bias feed, load_shunt (ohm)
     draws an rppd from each load pin to VSS (math.inf for none), and pin_admittance (S, complex)
     is the pin admittance that the input match is sized for. input_units sets
-    the 1 pF cap_cmim units of each side's input coupling.
+    the 1 pF cap_cmim units of each side's input coupling. full_trim (ohm)
+    draws the full-mode input trim at that resistance (math.inf for none),
+    and on_step takes full and mid mode's on level that share of the
+    replica's CG gate-source voltage under its gate.
     """
     weights = parse_weights(weights_text)
     modes = mode_table.parse_modes(modes_text, weights)
@@ -96,12 +100,20 @@ def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fing
         if isinstance(low_step, bool) or not isinstance(low_step, (int, float)) or not math.isfinite(low_step):
             raise DesignError(f"low step {low_step!r} is not a number")
         bias.low_step = float(low_step)
+    if on_step is not None:
+        if isinstance(on_step, bool) or not isinstance(on_step, (int, float)) or not math.isfinite(on_step):
+            raise DesignError(f"on step {on_step!r} is not a number")
+        bias.on_step = float(on_step)
     if gate_resistance is not None:
         bias.gate_resistance = _resistance(gate_resistance, "gate resistance")
     if load_shunt == math.inf:
         bias.load_shunt = None
     elif load_shunt is not None:
         bias.load_shunt = _resistance(load_shunt, "load shunt")
+    if full_trim == math.inf:
+        bias.trim_resistance = None
+    elif full_trim is not None:
+        bias.trim_resistance = _resistance(full_trim, "full-mode trim")
     if input_units is not None:
         if isinstance(input_units, bool) or not isinstance(input_units, int) \
                 or not 1 <= input_units <= INPUT_UNITS:
@@ -126,6 +138,9 @@ def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fing
     bias.low_select
     bias.gate_resistor
     bias.load_resistor
+    if bias.trim_resistance is not None:
+        bias.trim_resistor
+        bias.full_select
     bias.series_cap = matches(bias)[0].series_cmim
     return array, bias
 
@@ -141,22 +156,31 @@ def codes(array, modes):
     return {name: "".join("1" if weight in cells else "0" for weight in order) for name, cells in modes.items()}
 
 
-# Crossings of the operating range that lie in no corner: slow and cold, fast
-# and hot at low supply, both processes hot at high supply, and the passives
-# that move the constant-gm current furthest against each process.
+# Crossings of the operating range that lie in no locked corner: slow and
+# cold, fast and hot at low supply, both processes hot at high supply with
+# their own passives, the passives that move the constant-gm current furthest
+# against each process, and typical process hot at either supply.
 CROSSINGS = (
-    dict(name="ss_cold", process="ss", vdd=3.0, temp=-40),
-    dict(name="ff_hot_low", process="ff", vdd=3.0, temp=85),
-    dict(name="ss_hot_high", process="ss", vdd=3.6, temp=85),
-    dict(name="ff_hot_high", process="ff", vdd=3.6, temp=85),
+    dict(name="ss_cold", process="ss", vdd=3.0, temp=-40, res="wcs", cap="wcs"),
+    dict(name="ff_hot_low", process="ff", vdd=3.0, temp=85, res="bcs", cap="bcs"),
+    dict(name="ss_hot_high", process="ss", vdd=3.6, temp=85, res="wcs", cap="wcs"),
+    dict(name="ff_hot_high", process="ff", vdd=3.6, temp=85, res="bcs", cap="bcs"),
     dict(name="least_current", process="ff", vdd=3.0, temp=-40, res="wcs", cap="wcs"),
     dict(name="most_current", process="ss", vdd=3.6, temp=85, res="bcs", cap="bcs"),
+    dict(name="tt_hot_low", process="tt", vdd=3.0, temp=85),
+    dict(name="tt_hot_high", process="tt", vdd=3.6, temp=85),
 )
 
 # Power-up bench: the supply edge and how long each case runs after it
 RAMP_EDGE = 10e-6
 SETTLE = 20e-6
 STEP = 10e-9
+
+# Start of VN for the live operating point, about the diode's gate voltage,
+# and the least live current, against I_REF, that counts as found. The
+# crossings put the live current between 0.7 and 1.45 of I_REF.
+LIVE_VN = 1.0
+LIVE_FLOOR = 0.5
 
 # rppd temperature terms of the kit's model card, about its 27 C
 RPPD_TNOM = 27
@@ -190,9 +214,11 @@ INPUT_UNITS = 8
 
 # Compression sweep: available input power per level, coarse away from
 # compression. Each level holds PERIODS periods of the tone, and the first
-# SETTLE are dropped. The two lowest levels give the small-signal gain.
+# SETTLE are dropped. The two lowest levels give the small-signal gain. The
+# -10 dBm level went to pay for the crossings that CI runs, since no mode
+# compresses by 1 dB under -4 dBm at any corner or crossing.
 PCOMP = dict(frequency=2.45e9, periods=14, settle=6, points_per_period=48,
-             levels_dbm=(-24, -16, -10, -6, -4, -3, -2, -1, 0, 1, 2, 4),
+             levels_dbm=(-24, -16, -6, -4, -3, -2, -1, 0, 1, 2, 4),
              source_ohms=100.0, load_ohms=100.0)
 
 
@@ -342,7 +368,8 @@ def render_benches(array, bias, build):
     folder = Path(build) / "benches"
     power_up = dict(i_ref=I_REF, ramp=_us(RAMP_EDGE), step=_us(STEP),
                     stop=dict(ramp=_us(RAMP_EDGE + SETTLE), held=_us(SETTLE)),
-                    origin=dict(ramp=_us(RAMP_EDGE), held="0"), rs=reference_resistor(bias))
+                    origin=dict(ramp=_us(RAMP_EDGE), held="0"), rs=reference_resistor(bias),
+                    live_vn=LIVE_VN, live_floor=LIVE_FLOOR)
     render_bench_parts(bias, build)
     return [netlist.render("bench_op.sp.j2", folder / "drive_op.sp", **values),
             netlist.render("bench_sp.sp.j2", folder / "drive_sp.sp", **values, **SWEEP,
@@ -372,5 +399,5 @@ def render(array, bias, build):
         "drive.spice.j2", Path(build) / "spice" / "drive.spice",
         b=bias, array_netlist=array_text, array_name=array.core, weights=sorted(array.weights),
         legs=bias.legs, divider=bias.divider, gate_resistor=bias.gate_resistor,
-        load_resistor=bias.load_resistor, ladder=bias.ladder,
+        load_resistor=bias.load_resistor, trim_resistor=bias.trim_resistor, ladder=bias.ladder,
         select=bias.low_select, codes=codes(array, bias.modes), zip=zip)

@@ -204,7 +204,12 @@ class Bias:
     ladder_total: float = 140e3
     ladder_width: float = 0.5 * UM
     park_ratio: float = 0.32
-    low_step: float = 0.18
+    low_step: float = 0.22
+    # Full and mid mode's on level, as the same kind of share under the
+    # replica's gate (the gate itself at 0). The crossings study lowered it
+    # to keep the CG gates inside gate-bulk at ss, bcs, 3.6 V, 85 C, where
+    # the on level is highest, and gave the span back through the low step.
+    on_step: float = 0.07
     level_switch: Mos = Mos(2 * UM, 0.5 * UM, 1, "sg13_hv_pmos")
     park_switch: Mos = Mos(2 * UM, 0.6 * UM, 1)
 
@@ -233,6 +238,15 @@ class Bias:
     # load side lifts it.
     load_shunt: float = 3e3
     load_shunt_width: float = 2 * UM
+
+    # Full-mode input trim: an rppd from each CS gate to the bias node through
+    # an NMOS switch that is on in full mode alone, none when None. It takes
+    # gain off full mode ahead of the CS and leaves its OCP1dB where it was,
+    # which narrows the S21 spread without touching the span.
+    trim_resistance: float = 1.5e3
+    trim_width: float = 2 * UM
+    trim_switch: Mos = Mos(40 * UM, 0.6 * UM, 4)
+    nor_p: Mos = Mos(4 * UM, 0.5 * UM, 1, "sg13_hv_pmos")
 
     # pin admittance (S) that the input match is sized for, match.PIN_ADMITTANCE when None
     pin_admittance: complex = None
@@ -299,18 +313,33 @@ class Bias:
     @property
     def ladder_fractions(self):
         """Share of the ladder's voltage in each segment, from the replica's gate down."""
-        low, park = self.low_step, self.park_ratio
+        low, park, on = self.low_step, self.park_ratio, self.on_step
         if not 0 < park < 1:
             raise DesignError(f"park ratio {park!r} must lie between 0 and 1")
         if not 0 < low < park:
             raise DesignError(f"low step {low!r} must lie above 0 and under the park ratio {park:g}")
         if low >= 1 - park:
             raise DesignError(f"a low step of {low:g} puts low mode's on level under the park level")
-        return [low, 1 - park - low, low, park - low]
+        if not 0 <= on < low:
+            raise DesignError(f"on step {on!r} must lie from 0 up to under the low step {low:g}")
+        upper = [on, low - on] if on else [low]
+        return upper + [1 - park - low, low, park - low]
+
+    @property
+    def ladder_taps(self):
+        """Top and bottom net of each ladder segment, from the replica's gate down."""
+        nets = ["vrep"] + (["von_rest"] if self.on_step else []) + ["von_low", "vpark_rest", "vpark_low",
+                                                                    "vmid_replica"]
+        return list(zip(nets[:-1], nets[1:]))
+
+    @property
+    def on_rest(self):
+        """Net that full and mid mode take their on level from."""
+        return "von_rest" if self.on_step else "vrep"
 
     @property
     def ladder(self):
-        """The ladder's rppd segments: replica gate, low on tap, park tap, low park tap, mid node."""
+        """The ladder's rppd segments, from the replica's gate down to its mid node."""
         width = self.ladder_width
         return [Rppd(width, rppd_length(width, share * self.ladder_total)) for share in self.ladder_fractions]
 
@@ -343,6 +372,27 @@ class Bias:
     @property
     def series_capacitance(self):
         return self.series_cap.farads
+
+    @property
+    def trim_resistor(self):
+        if self.trim_resistance is None:
+            return None
+        return Rppd(self.trim_width, rppd_length(self.trim_width, self.trim_resistance))
+
+    @property
+    def full_select(self):
+        """Enables whose AND is true in full mode alone: one that every other mode lacks where there
+        is one, else one that each other mode lacks."""
+        full = self.modes["full"]
+        others = [cells for name, cells in self.modes.items() if name != "full"]
+        for name, cells in self.modes.items():
+            if name != "full" and full <= cells:
+                raise DesignError(f"mode {name} enables every cell that full mode does, "
+                                  "so no enable singles out full mode for the input trim")
+        shared = sorted(weight for weight in full if all(weight not in cells for cells in others))
+        if shared:
+            return shared[:1]
+        return sorted({min(weight for weight in full if weight not in cells) for cells in others})
 
     @property
     def load_resistor(self):

@@ -160,34 +160,48 @@ def read_corners(path=LIMITS):
 
     corners = {}
     for index, entry in enumerate(entries, 1):
-        where = f"{path}: corner {index}"
-        if not isinstance(entry, dict):
-            raise SimError(f"{where} is not a table")
-        unknown = sorted(set(entry) - CORNER_KEYS)
-        if unknown:
-            raise SimError(f"{where} has {', '.join(unknown)}, which ascstack sim does not apply")
-        name = entry.get("name")
-        if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
-            raise SimError(f"{where}: name {name!r} cannot name a run folder")
-        if name in corners:
-            raise SimError(f"{where}: corner {name} is defined twice")
-        process = entry.get("process")
-        if process not in PROCESSES:
-            raise SimError(f"{where} ({name}): process {process!r} is none of {', '.join(PROCESSES)}")
-        values = {}
-        for key in ("vdd", "temp"):
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise SimError(f"{where} ({name}): {key} {value!r} is not a number")
-            values[key] = float(value)
-        if values["vdd"] <= 0:
-            raise SimError(f"{where} ({name}): vdd {values['vdd']:g} is not positive")
-        for key in ("res", "cap"):
-            if entry.get(key, "typ") not in RES_CAP:
-                raise SimError(f"{where} ({name}): {key} {entry[key]!r} is none of {', '.join(RES_CAP)}")
-        corners[name] = Corner(name, process, values["vdd"], values["temp"],
-                               entry.get("res", "typ"), entry.get("cap", "typ"))
+        corner = parse_corner(entry, f"{path}: corner {index}")
+        if corner.name in corners:
+            raise SimError(f"{path}: corner {index}: corner {corner.name} is defined twice")
+        corners[corner.name] = corner
     return corners
+
+
+def parse_corner(entry, where):
+    if not isinstance(entry, dict):
+        raise SimError(f"{where} is not a table")
+    unknown = sorted(set(entry) - CORNER_KEYS)
+    if unknown:
+        raise SimError(f"{where} has {', '.join(unknown)}, which ascstack sim does not apply")
+    name = entry.get("name")
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+        raise SimError(f"{where}: name {name!r} cannot name a run folder")
+    process = entry.get("process")
+    if process not in PROCESSES:
+        raise SimError(f"{where} ({name}): process {process!r} is none of {', '.join(PROCESSES)}")
+    values = {}
+    for key in ("vdd", "temp"):
+        value = entry.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SimError(f"{where} ({name}): {key} {value!r} is not a number")
+        values[key] = float(value)
+    if values["vdd"] <= 0:
+        raise SimError(f"{where} ({name}): vdd {values['vdd']:g} is not positive")
+    for key in ("res", "cap"):
+        if entry.get(key, "typ") not in RES_CAP:
+            raise SimError(f"{where} ({name}): {key} {entry[key]!r} is none of {', '.join(RES_CAP)}")
+    return Corner(name, process, values["vdd"], values["temp"], entry.get("res", "typ"), entry.get("cap", "typ"))
+
+
+def with_crossings(corners, entries):
+    """The locked corners followed by the crossings of the operating range, each by its own name."""
+    every = dict(corners)
+    for index, entry in enumerate(entries, 1):
+        crossing = parse_corner(entry, f"crossing {index}")
+        if crossing.name in every:
+            raise SimError(f"crossing {crossing.name} has the name of a corner that is already defined")
+        every[crossing.name] = crossing
+    return every
 
 
 def pick_corners(text, corners):
@@ -196,7 +210,8 @@ def pick_corners(text, corners):
     names = split_list(text, "--corners")
     unknown = [name for name in names if name not in corners]
     if unknown:
-        raise SimError(f"unknown corner {', '.join(unknown)}; the limits file defines {', '.join(corners)}")
+        raise SimError(f"unknown corner {', '.join(unknown)}; the known corners and crossings are "
+                       f"{', '.join(corners)}")
     return [corners[name] for name in names]
 
 

@@ -36,6 +36,16 @@ xp CG ENB VON VON {{ b.switch_p.spice }}
 xn CG ENB VPARK VSS {{ b.switch_n.spice }}
 .ends drive_cg_switch
 
+{%- if trim_resistor and b.full_select | length == 2 %}
+
+.subckt drive_nor A B OUT VR VSS
+xpa x A VR VR {{ b.nor_p.spice }}
+xpb OUT B x VR {{ b.nor_p.spice }}
+xna OUT A VSS VSS {{ b.inverter_n.spice }}
+xnb OUT B VSS VSS {{ b.inverter_n.spice }}
+.ends drive_nor
+{%- endif %}
+
 .subckt drive INP INN OUTP OUTN LOADP LOADN EN1 EN2 EN4 VDD VSS
 * reference
 xref VDD vp vn VSS drive_reference
@@ -76,7 +86,7 @@ xreplica_cs{{ index + 1 }} vmid_replica vmid_replica VSS VSS {{ b.bias_diode.spi
 {%- endfor %}
 
 * level ladder across the replica's CG
-{%- for top, bottom in zip(["vrep", "von_low", "vpark_rest", "vpark_low"], ["von_low", "vpark_rest", "vpark_low", "vmid_replica"]) %}
+{%- for top, bottom in b.ladder_taps %}
 xladder{{ loop.index }} {{ top }} {{ bottom }} VSS {{ ladder[loop.index0].spice }}
 {%- endfor %}
 
@@ -84,10 +94,21 @@ xladder{{ loop.index }} {{ top }} {{ bottom }} VSS {{ ladder[loop.index0].spice 
 xinv_select en{{ select[0] }}_b en{{ select[0] }}_bb vr VSS drive_inverter
 {%- set low = "en" ~ select[0] ~ ("_bb" if select[1] else "_b") %}
 {%- set rest = "en" ~ select[0] ~ ("_b" if select[1] else "_bb") %}
-xon_rest von {{ low }} vrep vrep {{ b.level_switch.spice }}
+xon_rest von {{ low }} {{ b.on_rest }} vrep {{ b.level_switch.spice }}
 xon_low von {{ rest }} von_low vrep {{ b.level_switch.spice }}
 xpark_rest vpark {{ rest }} vpark_rest VSS {{ b.park_switch.spice }}
 xpark_low vpark {{ low }} vpark_low VSS {{ b.park_switch.spice }}
+
+{%- if trim_resistor %}
+
+* full-mode select for the input trim
+{%- set select = b.full_select %}
+{%- if select | length == 1 %}
+xfull_select en{{ select[0] }}_b full_on vr VSS drive_inverter
+{%- else %}
+xfull_select en{{ select[0] }}_b en{{ select[1] }}_b full_on vr VSS drive_nor
+{%- endif %}
+{%- endif %}
 
 {%- for side in ("p", "n") %}
 {%- set upper = side | upper %}
@@ -97,6 +118,12 @@ xpark_low vpark {{ low }} vpark_low VSS {{ b.park_switch.spice }}
 xcin{{ side }}{{ index + 1 }} IN{{ upper }} gcs_{{ side }} {{ b.cmim_unit.spice }}
 {%- endfor %}
 xrgate_{{ side }} vbias gcs_{{ side }} VSS {{ gate_resistor.spice }}
+{%- if trim_resistor %}
+
+* side {{ upper }}: full-mode input trim
+xtrim_{{ side }} gcs_{{ side }} full_on trim_{{ side }} VSS {{ b.trim_switch.spice }}
+xrtrim_{{ side }} trim_{{ side }} vbias VSS {{ trim_resistor.spice }}
+{%- endif %}
 
 * side {{ upper }}: CG switches and bypass
 {%- for weight in weights %}

@@ -90,7 +90,9 @@ sizing (`src/ascstack/design/bias.py`) and the mode table:
 It writes `build/spice/drive.spice` and the benches under `build/benches/`, and
 prints the CS current of each mode. The design options change the tile from
 the point that the large-signal study (`study/large_signal/`) and the input
-stage study (`study/input_stage/`) chose, which the defaults draw:
+stage study (`study/input_stage/`) chose, with the full-mode input trim and
+low-mode step of the crossings study (`study/crossings/`), which the defaults
+draw:
 
 | Option | Default | What it sets |
 |---|---|---|
@@ -98,11 +100,13 @@ stage study (`study/input_stage/`) chose, which the defaults draw:
 | `--cg-bypass` | 0.5p | bypass capacitor of each CG gate |
 | `--replica-fingers` | 2 | CS fingers of the replica that sets the on and park levels; fewer raise both |
 | `--shares` | low=0.84,mid=0.88 | CS current of a mode against full mode's |
-| `--low-step` | 0.18 | low mode's on and park levels under the others', as a share of the replica CG's gate-source voltage |
+| `--low-step` | 0.22 | low mode's on and park levels under the others', as a share of the replica CG's gate-source voltage |
+| `--on-step` | 0.07 | full and mid mode's on level under the replica's gate, as the same share |
 | `--gate-resistance` | 1k | rppd bias feed of each CS gate |
 | `--input-units` | 2 | 1 pF cap_cmim units of each input coupling |
 | `--load-shunt` | 3k | rppd from each load pin to VSS, or none |
 | `--pin-admittance` | the admittance bench's | pin admittance that the input match is sized for, G+jB in mS |
+| `--full-trim` | 1.5k | rppd from each CS gate to the bias node, switched on in full mode alone, or none |
 
 `make drive` does the same with these
 defaults, and `signoff run signoff/drive.toml` holds the schematic to the rows
@@ -127,6 +131,12 @@ as zero. Each deck holds the bench's title line, the corner's sections of
 file given with `--extracted`), and then the bench body. The kit's `.spiceinit`
 is copied into every folder. The post steps of the op, pcomp and stress
 benches run in each folder after ngspice, as signoff runs them.
+
+`--corners` also takes the crossings of the operating range by name. They
+are listed in `CROSSINGS` in `src/ascstack/block/drive.py`, and
+doc/crossings.rst gives their conditions and what the benches read there:
+
+    .venv/bin/ascstack sim drive --bench sp,pcomp --corners ff_hot_high,ff_hot_low,ss_cold
 
 The table printed at the end is also written to `build/sim/results.csv`. A
 corner's nominal run has a row of its own and the samples have another, since
@@ -177,7 +187,7 @@ cluster is not built.
 | Option | Meaning | Default |
 |---|---|---|
 | `--bench` | benches, out of op, power_up, sp, admittance, pcomp and stress | required |
-| `--corners` | corners of `signoff/drive.limits.toml` | every corner there |
+| `--corners` | corners of `signoff/drive.limits.toml` or crossings of the operating range | every locked corner |
 | `--mc` | mismatch samples at the typical corner, at least 1 | none |
 | `--jobs` | ngspice runs at a time, at least 1 | the cores that the process may use |
 | `--extracted` | netlist to simulate in place of the schematic | the schematic |
@@ -201,6 +211,7 @@ and then `signoff run` on `signoff/prims.toml` and `signoff/drive.toml`.
   rule and the density comparison with the kit's own devices.
 - `doc/drive.rst`: the driver's circuit, ports, modes, bias values and
   operating point.
+- `doc/crossings.rst`: every row at the crossings of the operating range.
 - `doc/budget.rst`: the CI time budget on two cores, planned and measured.
 - `doc/design_review.rst`: the findings on the plan and where each is covered.
 - `study/`: short simulations behind the second review's cases.
