@@ -8,8 +8,9 @@ changed nothing) and the test or run that holds it. Build steps 1 to 5 are built
 cascode pair, the guard rings and the weighted cell array, with our closed-ring rule (``make
 check-rings``) and the density comparison (``make density``) described in ``doc/primitives.rst``,
 the driver schematic with its bias network, match and first benches, the sp bench, and the MiM
-arrays, rppd ladders and RF straps. Of step 6 the compression and stress benches are built, and
-the large-signal study is not. Rows that name a later step are held once that step is built.
+arrays, rppd ladders and RF straps, the compression and stress benches with the large-signal
+study, and of step 7 the crossings of the operating range. Rows that name a later step are held
+once that step is built.
 
 .. list-table::
    :header-rows: 1
@@ -185,20 +186,24 @@ The cases below came from a second reading of the plan and the specification (is
        transient bench powers the tile up from discharged nodes and requires the planned current at
        every corner and crossing. In the tile, ``signoff run signoff/drive.toml`` gives a ratio of
        1.0003, 1.0021 and 1.0072 at typ, slow and fast, and the ``startup_removed`` fault fails the
-       row at all three. The crossings are not run yet.
+       row at all three. At the eight crossings of the operating range the ratio is 0.9998 to
+       1.0000 (``sh study/crossings/run.sh 7 6``) once the row holds the end current against the
+       live operating point at the run's corner (see X-1).
      - The ``power_up`` bench (``build/benches/drive_power_up.sp``, rendered by ``ascstack block drive``) in two cases: a ramp from discharged
        nodes with an edge of 10 us or more, and VDD up with the loop held dead by ``.ic`` and then
        released. The own row ``power_up`` in ``signoff/drive.toml`` holds the least end current over
-       the current of the bias sizing between 0.95 and 1.05, and the planted fault
+       the live operating-point current at the run's corner between 0.95 and 1.05, and the planted fault
        ``startup_removed`` (``tests/faults/startup_removed.patch``) must fail that row at every
        corner. Build step 3 (driver schematic, bias and match).
    * - R2-2
      - The crossings run only the sp bench, which cannot see the current of a constant-gm bias move
        with temperature (about 1.9 times, following mobility, from 85 C to -40 C). Also, 3.6 V at
        85 C lies in no corner.
-     - Not built yet. The crossings run power-up, sp, pcomp and stress, and ss and ff at 3.6 V and
-       85 C are added to them.
-     - Pending row ``plan:drive:crossings``
+     - Built. ``ascstack sim drive --corners`` takes the eight crossings by name, ss and ff at 3.6 V
+       and 85 C among them, and the crossings study ran power-up, op, sp, pcomp and stress at all
+       of them (see X-1).
+     - ``study/crossings`` and doc/crossings.rst, with three crossings held in CI as corners of
+       ``signoff/drive.toml``
    * - R2-3
      - The series R of the choke carries the DC current, so the drain rests below VDD and the stress
        rows read low. For example, a 10 nH choke at Q 15 has 10.3 ohm and drops 0.18 V at 18 mA.
@@ -465,5 +470,86 @@ the finding it answers.
      - DR-5 (a higher-Q input gained about 1 dB of S21 but 0.13 dB more in full mode than in low)
    * - 3 kohm rppd from each load pin to VSS
      - No finding of this review. The plan asked for a low-frequency loss at the gate or drain to
-       lift mu off 1.0002 at 0.1 GHz, but mu there is 1/|S22|, which only a loss on the load side
+       lift mu off 1.0002 at 0.1 GHz, but mu there is 1/\|S22\|, which only a loss on the load side
        can move. The shunt gives 1.032 at slow for 0.08 dB of S21.
+   * - Full-mode input trim, low step 0.22 and the on step of 0.07 (crossings study)
+     - X-1 and C-2 (the hot spread, the span at ss_cold and the CG gate's crest at most_current)
+
+Review of the crossings
+=======================
+
+A run of the chosen schematic's sp bench at the crossings, outside the
+project, found the S21 spread over its row at 85 C (X-1). The plan's
+paragraphs on the crossings and their mend were then read by one reviewer
+who had the specification, the plan and the schematic (C-1 to C-5). The
+crossings study (``study/crossings``) ran every bench at the eight crossings
+and chose the mend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 30 7 24 25
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X-1
+     - The S21 spread exceeds its row at 85 C for every process but ss, which the locked corners
+       do not cover.
+     - ff, bcs, 3.0 V, 85 C: S21 of 11.23, 12.49 and 13.39 dB in low, mid and full mode, a spread of
+       2.16 dB. At ff, 3.6 V, 85 C low mode's CS headroom is 0.26 V against 0.36 V at typ.
+     - high
+     - The crossings ran before any cell was drawn. The spread read 2.205 dB at ff_hot_high,
+       2.163 at ff_hot_low and 2.04 to 2.08 at typical process hot (``sh study/crossings/run.sh 1
+       6``, case ``base``). The study found the span at ss_cold (3.873 dB) and the CG4 gates at
+       most_current (3.396 V to bulk) missing too. A full-mode input trim, low mode's step at 0.22
+       and full and mid mode's on level 0.07 under the replica's gate hold every row at every
+       corner and crossing, with the spread at 1.628 dB at worst.
+     - doc/crossings.rst, from ``sh study/crossings/run.sh 5 7`` (case ``trim1.5k_k0.22_on0.07``),
+       and the corners ff_hot_high, ff_hot_low and ss_cold of ``signoff/drive.toml``, where
+       ``signoff run`` holds every row.
+   * - C-1
+     - With a mid node per cell, a parked cell cannot be parked within the stress rows.
+     - The parked cell's CS carries no current, so its own mid node falls toward VSS. At a 1.22 V
+       park level the CG conducts (about 1.2 V gate-source against the 0.45 V limit), and with the
+       gate at 0.45 V the CG holds about 4.3 V at low-mode OCP1dB at ff, 3.6 V.
+     - high
+     - A mid node per cell was dropped as a mend. The cells keep one mid node per side.
+     - The plan's lever list. Not run in the project, since the mend was never drawn.
+   * - C-2
+     - A kept row that holds only the spread, at one temperature, misses the span that every mend
+       trades at the same crossing.
+     - The worst spread is at ff, bcs, 3.6 V, 85 C, the worst span at ff, bcs, 3.0 V, 85 C; a step
+       that shrinks the spread took 0.52 to 0.62 dB of span elsewhere.
+     - high
+     - ff_hot_high and ff_hot_low are corners of ``signoff/drive.toml``, so every row, span and
+       spread among them, holds at both, and ss_cold, where the span was thinnest in the study
+       (4.157 dB), is a corner too. The CI time is in doc/budget.rst.
+     - ``signoff run signoff/drive.toml`` at its six corners.
+   * - C-3
+     - The full-mode level has no supply room at 3.0 V.
+     - The level sits about 0.42 V under VDD at 3.0 V and 85 C, fed by a 160 um PMOS mirror output
+       with a saturation voltage of about that much, so a rise puts it in triode.
+     - high
+     - No level was raised. The study lowered the full and mid level by 0.07 of the replica CG's
+       gate-source voltage. The level still falls 51 mV (ff) and 58 mV (ss) from 3.6 V to 3.0 V at
+       85 C, with the mirror output at 0.476 V and 0.357 V of drain-source at 3.0 V.
+     - doc/crossings.rst (Full-mode level at low supply), from the op bench of case
+       ``trim1.5k_k0.22_on0.07``.
+   * - C-4
+     - A mid node per cell cannot hold the spread.
+     - With 5 of 7 CS units active at a 0.84 share, gm goes as sqrt(5/7 x 0.84), -2.22 dB against
+       -0.76 dB with the joined node, so the spread rises by about 1.46 dB at every corner.
+     - medium
+     - The alternative was dropped.
+     - The plan's lever list. Not run in the project.
+   * - C-5
+     - The DC-saving trade came from an older current share.
+     - Low mode runs at 0.84 of full mode's current, so the saving is about 16 %, and 10 % at 0.90.
+     - low
+     - The plan's figures were corrected. The study kept the 0.84 share, so each candidate's saving
+       stayed at 16.58 to 17.66 %.
+     - pcomp's ``dc_saving_pct`` in every case of ``study/crossings`` (16.72, 16.63 and 16.68 % at
+       typ, slow and fast for the chosen point).

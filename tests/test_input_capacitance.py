@@ -1,8 +1,9 @@
 import math
-import re
 
 import pytest
+from click.testing import CliRunner
 
+from ascstack.cli import main
 from test_sp_bench import built, figures, header, ngspice  # noqa: F401 (fixture)
 
 MODES = {"low": "101", "mid": "110", "full": "111"}
@@ -54,9 +55,34 @@ def miller(found, mode):
     return CS_FINGERS * per_finger, gain
 
 
-def test_cs_input_capacitance_per_mode_by_hand(built, tmp_path):  # noqa: F811
-    found = figures(ngspice(tmp_path, deck(built)))
-    measured = {mode: found[f"{mode}_gate_b"] / (2 * math.pi * FREQUENCY) for mode in MODES}
+# The Miller estimate holds the CS alone, so the tile is built without the
+# full-mode input trim, whose switch adds its channel to the gate in full mode.
+@pytest.fixture(scope="module")
+def untrimmed(tmp_path_factory):
+    build = tmp_path_factory.mktemp("untrimmed") / "build"
+    result = CliRunner().invoke(main, ["block", "drive", "--build", str(build), "--full-trim", "none"])
+    assert result.exit_code == 0, result.output
+    return build
+
+
+def gate_capacitance(build, folder):
+    found = figures(ngspice(folder, deck(build)))
+    return found, {mode: found[f"{mode}_gate_b"] / (2 * math.pi * FREQUENCY) for mode in MODES}
+
+
+def test_trim_adds_its_switch_to_the_gate_in_full_mode_alone(built, untrimmed, tmp_path):  # noqa: F811
+    (tmp_path / "trim").mkdir()
+    (tmp_path / "none").mkdir()
+    _, trimmed = gate_capacitance(built, tmp_path / "trim")
+    _, plain = gate_capacitance(untrimmed, tmp_path / "none")
+    # 40/0.6 um of channel at a few fF/um2 is some tens of fF
+    assert 20e-15 < trimmed["full"] - plain["full"] < 150e-15
+    for mode in ("low", "mid"):
+        assert trimmed[mode] == pytest.approx(plain[mode], rel=0.02), mode
+
+
+def test_cs_input_capacitance_per_mode_by_hand(untrimmed, tmp_path):
+    found, measured = gate_capacitance(untrimmed, tmp_path)
     estimated = {mode: miller(found, mode) for mode in MODES}
     for mode in MODES:
         assert measured[mode] == pytest.approx(estimated[mode][0], rel=0.10), mode

@@ -99,10 +99,13 @@ NOR of `en1_b` and `en2_b` on the internal rail drives high in full mode
 alone. The switch sits at the gate and the resistor at the bias node: with
 the resistor at the gate the off switch's capacitance still loaded the gate
 through it in low mode (low mode's S21 fell 0.03 to 0.1 dB with the trim off)
-and the on switch took only 0.3 dB off full mode. At the gate the switch's
+and the on switch took only 0.3 dB off full mode. That first drawing was run
+from a copy of the template during the study and is not kept in run.sh. At the gate the switch's
 own channel capacitance, present only when it is on, detunes the input match
 in full mode, and that takes as much gain again as the resistor. The switch
-reads 154 ohm on at typ.
+reads 154 ohm on at typ. The deck of `tests/test_input_capacitance.py` at
+typ reads the gate capacitance of one side as 1851 fF in full mode against
+1723 fF without the trim, and 1777 against 1760 fF in low mode.
 
 | Trim | Spread at slow | fast | ff_hot_high | ff_hot_low | tt_hot_high | s21_min (slow) |
 |---|---|---|---|---|---|---|
