@@ -61,9 +61,10 @@ is held against this budget until the layout gives ``drive.area_um2``. The
 plan's figures are estimates. Where the schematic now fixes a part, the
 drawn area of that part comes from the project's own generators:
 ``ascstack prim cmim --c C --split 1 --report`` for each capacitor size and
-``ascstack prim rppd --values 25.2k,70k,25.2k,19.6k --width 0.5u --report``
-for the level ladder and ``ascstack prim rppd --values 3k --width 2u --report``
-for a load shunt. The arrays, rings, devices and straps keep the plan's
+``ascstack prim rppd --values 9.8k,21k,64.4k,30.8k,14k --width 0.5u --report``
+for the level ladder with its on-step tap, ``ascstack prim rppd --values 3k
+--width 2u --report`` for a load shunt and ``ascstack prim rppd --values 1.5k
+--width 2u --report`` for a trim resistor. The arrays, rings, devices and straps keep the plan's
 figures.
 
 .. list-table::
@@ -98,7 +99,11 @@ figures.
      - 119 (2 x 59.6 um2)
    * - reference with start-up, replica, ladders and mirror legs
      - 2000
-     - 2182 (the level ladder draws 250.3 um2 where the park resistor drew 68.6 um2)
+     - 2182 (the level ladder draws 250.6 um2 where the park resistor drew 68.6 um2)
+   * - full-mode input trim: two 1.5 kohm rppd, two 40/0.6 um switches and a NOR
+     - not listed
+     - 164 (2 x 31.7 um2 of rppd, and 100 um2 for the five devices, an estimate until the MOS
+       primitive draws them)
    * - enable dividers, internal switch rail and CG switches
      - 600
      - 600 (plan; the four level switches and one inverter are 2 um devices)
@@ -107,13 +112,13 @@ figures.
      - 6000 (plan)
    * - total
      - 29700
-     - 31015
+     - 31179
 
-The budget is 1015 um2 (3.4 %) over the row. The drain load of the
+The budget is 1179 um2 (3.9 %) over the row. The drain load of the
 large-signal study is most of it: the output match reaches 51 ohm only with
 3.14 pF in series, where 80 ohm took 1.34 pF, and 47 ohm would take 8.8 pF
 (12280 um2 for both sides). The smaller CG bypass gives back 2041 um2 of
 that. The plan names the VDD bypass as the first lever, to be set by
 simulation, and no bench has a supply path that could set it yet. At 5 pF
-the budget would be 28834 um2. Until such a bench sizes it, the area row
+the budget would be 28998 um2. Until such a bench sizes it, the area row
 stays listed in ``signoff/pending`` with this figure.

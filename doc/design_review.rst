@@ -553,3 +553,51 @@ and chose the mend.
        stayed at 16.58 to 17.66 %.
      - pcomp's ``dc_saving_pct`` in every case of ``study/crossings`` (16.72, 16.63 and 16.68 % at
        typ, slow and fast for the chosen point).
+
+Review of the full-mode input trim
+==================================
+
+The trim was read against the runs of the crossings study once it was drawn.
+Three cases came out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 30 7 24 25
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T-1
+     - The trim is weakest where the spread is widest.
+     - Most of its gain step comes from the switch's own channel capacitance, which detunes the
+       input match in full mode (128 fF on one side's gate at typ). It took 0.65 dB off the spread
+       at ff_hot_high against 0.83 dB at slow (``sh study/crossings/run.sh 2 6``, 1.5 kohm, against
+       case ``base``).
+     - medium
+     - None to the trim. The low step was set for the spread that is left at ff_hot_high, which
+       CI holds as a corner.
+     - ``tests/test_input_capacitance.py`` (the trim adds 20 to 150 fF in full mode alone) and the
+       ff_hot_high corner of ``signoff/drive.toml``.
+   * - T-2
+     - The drawn trim raises full-mode OCP1dB, so every stress row is read at a larger drive.
+     - Full-mode OCP1dB rose from 12.36 to 13.02 dBm at slow and from 14.19 to 14.36 dBm at fast
+       (case ``trim1.5k_pcomp``). With step 0.20 the fast CG drain-source peak rose from 3.254 to
+       3.271 V. The ideal resistor of the plan's outside run did not move OCP1dB, and the mechanism
+       was not isolated.
+     - high
+     - The on step of 0.07 lowered full mode's level and its OCP1dB again. The fast CG
+       drain-source peak is left at 3.291 V, 9 mV under its row.
+     - The stress rows at the six corners of ``signoff/drive.toml``. The narrow margin goes into
+       the layout step, where extraction moves it.
+   * - T-3
+     - The trim switch's gate sits on the internal rail.
+     - ``full_on`` is the rail, up to 3.1 V, with the switch's bulk at VSS. The switch's greatest
+       terminal voltage is 3.105 V at most_current in full mode (stress bench, case
+       ``trim1.5k_k0.22_on0.07``).
+     - low
+     - None. The rail stays under 3.3 V at every corner and crossing.
+     - The stress bench and the op bench's ``dc_terminal_max``, which list the trim's devices like
+       every other hv device.

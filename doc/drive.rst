@@ -8,7 +8,8 @@ node, so they act as one 7-unit device, and the three cells differ only in
 their CG gates. A cell is switched on by moving its CG gate from the park
 level to the on level. The CS current of each mode is set by mirror legs that
 the enables switch, so the mode changes gm and headroom together while the CS
-device stays the same.
+device stays the same. In full mode alone a switched resistor from each CS
+gate to the bias node trims the gain.
 
 Every value below comes from ``src/ascstack/design/bias.py`` and is written
 into ``build/spice/drive.spice`` by::
@@ -77,11 +78,15 @@ written.
 
 The low mode draws 84 % of the full-mode CS current and the mid mode 88 %.
 Low mode also takes its own, lower CG on level and park level from the level
-ladder (see Bias), which brings its CS knee, and so its OCP1dB, about 4 dB
-under full mode's. S21 falls with the current, since gm goes with about its
-root, with fewer CG units on and with the lower on level. The codes, the
-currents and the on levels were chosen by the large-signal study
-(``study/large_signal``), and Large signal below gives what they do.
+ladder (see Bias), which brings its CS knee, and so its OCP1dB, 4.3 to 4.7 dB
+under full mode's (see Large signal). S21 falls with the current, since gm
+goes with about its root, with fewer CG units on and with the lower on level.
+Full mode alone switches in an input trim that takes some of its gain (see
+Bias). The codes and the currents were chosen by the large-signal study
+(``study/large_signal``), and the on levels by that study and the crossings
+study (``study/crossings``). Large signal below gives what they do, and
+``doc/crossings.rst`` gives the figures at the crossings of the operating
+range.
 
 Bias
 ----
@@ -107,17 +112,18 @@ to the replica.
 **CS bias.** The bias diode is one CS finger (10/0.6 um), so the array's CS
 of 560 um per side runs at 56 times its current. It is bypassed by 1 pF and
 feeds each CS gate through 1 kohm of ``rppd``, which is also the input
-shunt that the low-Q input match takes.
+shunt that the low-Q input match takes. In full mode the input trim below
+lies in parallel with it.
 
-**Replica and levels.** The on level of full and mid mode is the gate
-(``vrep``) of a diode-connected CG replica (14/0.6 um, the CG unit's current
-density in full mode) that sits on two diode-connected CS fingers in
-parallel. Those run at half the array's CS density, so the replica's mid node
-sits about a third of an overdrive under the CS gate, and the array's mid
-node follows it. A level ladder of ``rppd`` (140 kohm, 0.5 um wide) hangs
-across the replica's CG from ``vrep`` down to its mid node, so each tap is a
-fixed share of the replica CG's gate-source voltage, which tracks the CS
-knee over process and temperature:
+**Replica and levels.** The levels hang from the gate (``vrep``) of a
+diode-connected CG replica (14/0.6 um, the CG unit's current density in full
+mode) that sits on two diode-connected CS fingers in parallel. Those run at
+half the array's CS density, so the replica's mid node sits about a third of
+an overdrive under the CS gate. A level ladder of ``rppd`` (140 kohm, 0.5 um
+wide) hangs across the replica's CG from ``vrep`` down to its mid node, so
+each tap is a fixed share of the replica CG's gate-source voltage, which
+tracks the CS knee over process and temperature. The segments below are
+those of the ``xladder`` lines that ``.venv/bin/ascstack block drive`` writes.
 
 .. list-table::
    :header-rows: 1
@@ -126,39 +132,76 @@ knee over process and temperature:
      - Share of vrep - vmid_replica
      - Segment above it
      - Serves
+   * - ``von_rest``
+     - 0.07 under ``vrep``
+     - 9.8 kohm (0.5 x 19.025 um)
+     - on level, full and mid mode
    * - ``von_low``
-     - 0.18 under ``vrep``
-     - 25.2 kohm (0.5 x 49.35 um)
+     - 0.22 under ``vrep``
+     - 21.0 kohm (0.5 x 41.08 um)
      - on level, low mode
    * - ``vpark_rest``
      - 0.32 over ``vmid_replica``
-     - 70.0 kohm (0.5 x 137.57 um)
+     - 64.4 kohm (0.5 x 126.545 um)
      - park level, mid mode
    * - ``vpark_low``
-     - 0.14 over ``vmid_replica``
-     - 25.2 kohm (0.5 x 49.35 um), with 19.6 kohm (0.5 x 38.32 um) under it
+     - 0.10 over ``vmid_replica``
+     - 30.8 kohm (0.5 x 60.375 um), with 14.0 kohm (0.5 x 27.295 um) under it
      - park level, low mode
+
+Full and mid mode take their on level from ``von_rest``, 0.07 of the replica
+CG's gate-source voltage under ``vrep``, and the array's mid node follows the
+on level down by one CG gate-source voltage. The crossings study lowered this
+level from ``vrep`` itself so that the CG4 gates keep their gate-bulk and
+gate-drain rating at ss, bcs passives, 3.6 V and 85 C (most_current in
+``doc/crossings.rst``), where full mode's on level is highest. A lower on level also costs OCP1dB span, and low mode's
+step was raised from 0.18 to 0.22 to give it back.
 
 EN2 is off in low mode alone, so its inverted enable (``en2_b``) and a
 second rail inverter (``en2_bb``) select the levels. Two PMOS switches
-(2/0.5 um, well on ``vrep``) hand ``vrep`` or ``von_low`` to the on level
+(2/0.5 um, well on ``vrep``) hand ``von_rest`` or ``von_low`` to the on level
 ``von``, and two NMOS switches (2/0.6 um) hand ``vpark_rest`` or
 ``vpark_low`` to the park level ``vpark``. The sizing finds the enable that
 singles out low mode from the codes and refuses codes that have none. The
-park level moves with low mode's lower mid node, so a parked CG sits at about
-0.3 of the replica CG's gate-source voltage in every mode, under its
-threshold. ``tests/test_drive_levels.py`` runs the op bench at the three
-corners and the six crossings of the operating range and holds every tap at
-its share within 0.01.
+park level moves with low mode's lower mid node, so a parked CG sits 0.44 V
+(low mode) and 0.54 V (mid mode) over the array's mid node at typ, under its
+threshold. Before the crossings study both sat 0.45 to 0.46 V over it (case
+``base`` of ``sh study/crossings/run.sh 1``). Mid mode's on level, and with it
+its mid node, has since moved down by the on step while its park level
+stayed. ``tests/test_drive_levels.py`` runs the op bench at the three locked
+corners and the eight crossings of the operating range and holds every level
+at its share within 0.01.
+
+**Full-mode input trim.** Each side has an ``sg13_hv_nmos`` switch
+(40/0.6 um, four fingers) from the CS gate (``gcs_p``, ``gcs_n``) to a node
+``trim_p`` or ``trim_n``, and 1.5 kohm of ``rppd`` (2 x 11.335 um) from there
+to the bias node ``vbias``. The switches' gates are on ``full_on``, which a
+NOR (``drive_nor``, PMOS 4/0.5 um, NMOS 1/0.6 um) of ``en1_b`` and ``en2_b``
+on the internal rail VR drives high in full mode alone. The switch reads
+154 ohm on at typ (``study/crossings/README.md``). In full mode the trim
+loads the CS gate in parallel with the 1 kohm feed, and the on switch's own
+channel capacitance detunes the input match, so full mode loses gain ahead of
+the CS and the S21 spread narrows. Mid and low mode see the off switch only.
+The trim is there for the spread at 85 C, where low mode's CS nears its knee
+and loses more gain than full mode's. Without it the spread read 2.04 to
+2.21 dB at typical and fast process hot, against the 2 dB row (case ``base``
+of ``sh study/crossings/run.sh 1``, see the README for the hand calculation).
+With the trim, the on step and the low step of 0.22 together, full mode's
+S21 at typ, slow and fast is 0.96, 1.01 and 0.86 dB under that case's, low
+mode's 0.19, 0.23 and 0.15 dB, and the spread falls from 1.80, 1.95 and
+1.64 dB to 1.03, 1.17 and 0.94 dB (case ``trim1.5k_k0.22_on0.07`` of
+``sh study/crossings/run.sh 5 7``). The trim also raised full-mode OCP1dB in
+the study, by a mechanism that was not isolated.
 
 **Enables and switches.** Each enable is divided by 15 kohm over 35 kohm of
 ``rppd`` (0.70), so an enable at 3.6 V reaches a gate at 2.52 V and one at
-3.0 V at 2.10 V. An inverter per enable runs from the internal rail VR, three
-diode-connected NMOS (80/1 um) on one reference current, which gave 2.56 V to
-3.09 V over tt, ss and ff from -40 C to 85 C at 3.0 V and 3.6 V in a scratch
-run of the rail alone. Each CG gate has a PMOS switch to the on level, with
-its well on the on level, and an NMOS switch to the park level, both driven by
-the inverted enable, and a 0.5 pF bypass to VSS.
+3.0 V at 2.10 V. An inverter per enable and the trim's NOR run from the
+internal rail VR, three diode-connected NMOS (80/1 um) on one reference
+current, which gave 2.56 V to 3.09 V over tt, ss and ff from -40 C to 85 C at
+3.0 V and 3.6 V in a scratch run of the rail alone. Each CG gate has a PMOS
+switch to the on level, with its well on the on level, and an NMOS switch to
+the park level, both driven by the inverted enable, and a 0.5 pF bypass to
+VSS.
 
 **Capacitors.** Every capacitor is ``cap_cmim``. Units of 25.8 x 25.8 um
 (1.0 pF) make 2 pF of input coupling per side, 1 pF on the bias node and 8 pF
@@ -176,60 +219,83 @@ VDD rises from 0 V in 10 us with every node discharged. In the second, VDD is
 already up and the loop is held dead by ``.ic`` (VP at VDD, VN and the
 resistor's top at 0 V) and then released. Each case runs 20 us after the edge
 or the release. The reference current is read as the voltage across the
-loop's ``rppd`` over its resistance at the run's corner and temperature, and
-the row of our own ``power_up`` holds the lesser end current over I_REF
-between 0.95 and 1.05.
+loop's ``rppd`` over its resistance at the run's corner and temperature.
 
-.. list-table:: Power-up, ``signoff run signoff/drive.toml``, schematic
+A constant-gm current moves with the corner, from 0.71 (least_current) to
+1.45 (most_current) times the 94.9 uA sizing current over the crossings, so
+the end currents are held against the reference's live operating point at
+the run's corner (``live_ua``). An ``op`` ahead of the two transients finds
+it, with ``.nodeset v(xdut.vn)=1.0`` to start it away from the zero-current
+solution. The row of our own ``power_up`` holds the lesser end current over
+``live_ua`` between 0.95 and 1.05, and the bench also prints the same current
+over the sizing current (``power_up_sizing_ratio``). It prints no ratio if the
+live point was not found. The bench sets ``.option itl1=5000``, because at ss,
+wcs passives and -40 C the held case's first point needs more Newton
+iterations than ngspice's default, and with fewer the loop was not dead at
+its release.
+
+.. list-table:: Power-up, ``sh study/crossings/run.sh 7 6``, cases ``chosen_power_up_<corner>``
    :header-rows: 1
 
    * - Corner
+     - Live (uA)
      - Ramp end (uA)
      - Held end (uA)
      - Ratio
+     - Over sizing current
      - t90 after release (ns)
      - Start-up current (uA)
    * - typ
+     - 94.9241
+     - 94.9241
      - 94.924
-     - 94.924
-     - 1.0003
-     - 0.53
+     - 0.999999
+     - 1.00025
+     - 0.51
      - 0.95
    * - slow
-     - 95.096
-     - 95.096
-     - 1.0021
-     - 1.19
+     - 95.0958
+     - 95.0957
+     - 95.0957
+     - 0.999999
+     - 1.00206
+     - 1.14
      - 0.47
    * - fast
-     - 95.588
-     - 95.588
-     - 1.0072
-     - 0.26
+     - 95.6085
+     - 95.5883
+     - 95.5883
+     - 0.999789
+     - 1.00725
+     - 0.25
      - 1.83
 
-In the ramp the reference passes 90 % of I_REF about 4 us before the edge
-ends, with VDD near 2 V. The planted fault ``startup_removed``
-(``tests/faults/startup_removed.patch``) deletes the start-up instance, and
-signoff's faults check sees the row fail at all three corners: the held case
-stays dead (0.8 pA to 13 pA after 20 us), while the ramp still starts the bare
-loop at every corner, which is the reason for the second case. The held case
-must not run much longer, because the bare loop leaves the dead state by
-leakage after 1.3 ms to 4.6 ms (study/startup).
+In the ramp the reference passes 90 % of its live current 3.6 to 4.0 us
+before the edge ends, with VDD near 2 V. The planted fault ``startup_removed``
+(``tests/faults/startup_removed.patch``) deletes the start-up instance. On the
+design before the crossings study, signoff's faults check saw the row fail at
+all three corners: the held case stayed dead (0.8 pA to 13 pA after 20 us),
+while the ramp still started the bare loop at every corner, which is the
+reason for the second case. The held case must not run much longer, because
+the bare loop leaves the dead state by leakage after 1.3 ms to 4.6 ms
+(study/startup).
 
 Operating point
 ---------------
 
-The ``op`` bench (``build/benches/drive_op.sp``) runs at the three corners in
-``signoff run signoff/drive.toml``, on the schematic until the layout exists,
-and the tables below come from that run. The bench steps the
+The ``op`` bench (``build/benches/drive_op.sp``) runs in ``signoff run
+signoff/drive.toml`` at the three locked corners and at the three crossings
+that ``signoff/drive.toml`` adds as corners (ff_hot_high, ff_hot_low and
+ss_cold, see ``doc/crossings.rst``), on the schematic until the layout exists.
+The tables below come from ``sh study/crossings/run.sh 5 7``, case
+``trim1.5k_k0.22_on0.07``, which runs the tile's defaults. The bench steps the
 modes with ``alter`` on the enable sources' DC values and no ``reset``,
 prints the enable voltages of every mode, and feeds each drain through the
 modelled choke and output shunt inductor (see Match and inductors), with a
 0 V meter in each feed for the CS current. The power-up bench has the same
 feeds without the meters.
 
-.. list-table:: Operating point per side, schematic
+.. list-table:: Operating point per side, ``sh study/crossings/run.sh 5 7``, case ``trim1.5k_k0.22_on0.07``
    :header-rows: 1
 
    * - Corner
@@ -242,84 +308,84 @@ feeds without the meters.
      - Parked fraction
    * - typ
      - full
-     - 22.64
-     - 46.79
-     - 1.097
-     - 2.486
+     - 22.49
+     - 46.48
+     - 1.017
+     - 2.388
      - 1.537
      - 0
    * - typ
      - mid
-     - 20.02
-     - 41.41
-     - 1.039
-     - 2.425
+     - 19.88
+     - 41.13
+     - 0.961
+     - 2.330
      - 1.499
-     - 1.1e-08
+     - 2.2e-07
    * - typ
      - low
-     - 18.80
-     - 38.93
-     - 0.793
-     - 2.163
-     - 1.245
-     - 9.5e-08
+     - 18.69
+     - 38.71
+     - 0.750
+     - 2.109
+     - 1.191
+     - 9.3e-08
    * - slow
      - full
-     - 22.00
-     - 45.44
-     - 1.144
-     - 2.643
+     - 21.84
+     - 45.12
+     - 1.060
+     - 2.539
      - 1.629
      - 0
    * - slow
      - mid
-     - 19.51
-     - 40.33
-     - 1.086
-     - 2.583
+     - 19.36
+     - 40.04
+     - 1.004
+     - 2.481
      - 1.593
-     - 1.0e-07
+     - 1.5e-06
    * - slow
      - low
-     - 18.29
-     - 37.86
-     - 0.824
-     - 2.304
-     - 1.321
-     - 8.1e-07
+     - 18.17
+     - 37.62
+     - 0.778
+     - 2.246
+     - 1.263
+     - 7.9e-07
    * - fast
      - full
-     - 23.56
-     - 48.68
-     - 1.036
-     - 2.318
+     - 23.41
+     - 48.38
+     - 0.961
+     - 2.227
      - 1.436
      - 0
    * - fast
      - mid
-     - 20.79
-     - 42.98
-     - 0.985
-     - 2.264
+     - 20.65
+     - 42.72
+     - 0.912
+     - 2.175
      - 1.404
-     - 3.3e-10
+     - 1.2e-08
    * - fast
      - low
-     - 19.57
-     - 40.51
-     - 0.758
-     - 2.022
-     - 1.168
+     - 19.47
+     - 40.31
+     - 0.717
+     - 1.971
+     - 1.118
      - 3.3e-09
 
 The row of our own ``parked_fraction`` (at most 0.01) holds the greatest
 fraction over the modes and both sides. It is met at every corner, with
-8.1e-07 at slow in low mode. Low mode's on level sits 0.26 to 0.34 V under
-full mode's and its park level 0.27 to 0.31 V lower, so its mid node is
-0.26 to 0.32 V lower. The op bench also prints each mode's mid node over the
+1.5e-06 at slow in mid mode. Low mode's on level sits 0.26 to 0.29 V under
+full mode's and its park level 0.32 to 0.37 V lower, so its mid node is
+0.24 to 0.28 V lower. The op bench also prints each mode's mid node over the
 PSP model's saturation voltage of one CS finger (``<mode>_cs_headroom_v``):
-0.36, 0.34 and 0.38 V in low mode at typ, slow and fast and about 0.6 V in
+0.32, 0.30 and 0.34 V in low mode at typ, slow and fast and 0.51 to 0.56 V in
 the others, so the small-signal point of every mode has its CS in saturation.
 
 DC terminal voltages
@@ -332,7 +398,7 @@ greatest magnitude of Vgs, Vgd, Vgb and Vds over the modes. The row of our own
 ``dc_terminal_max`` (at most 3.3 V) holds the greatest of the four. At fast,
 3.6 V, it is what holds the enable dividers and the internal rail.
 
-.. list-table:: Greatest DC terminal voltage, same command
+.. list-table:: Greatest DC terminal voltage, same run
    :header-rows: 1
 
    * - Corner
@@ -348,8 +414,9 @@ greatest magnitude of Vgs, Vgd, Vgb and Vds over the modes. The row of our own
      - 2.878
      - drain-source of the start-up load, drain at 0.72 V and source at 3.6 V
 
-The 272 hv devices include every array finger. The ``cap_cmim`` and ``rppd``
-instances are not MOS devices and carry no rating in the row.
+The 278 hv devices include every array finger, the two trim switches and the
+NOR. The ``cap_cmim`` and ``rppd`` instances are not MOS devices and carry no
+rating in the row.
 
 Match and inductors
 -------------------
@@ -379,7 +446,10 @@ from the ``admittance`` bench at typ in full mode (``ascstack sim drive
 --bench admittance --corners typ --load-shunt none``, since the output match
 counts the shunt with the load). The bench gives INP a 1 Tohm path to ground,
 because without it the operating point failed and left the drain at 0 V. The
-tables below are printed by ``.venv/bin/python -m ascstack.design.match``.
+admittance bench has not been run again since the input trim was added, so
+the input match is still sized for full mode's pin admittance without the
+trim, which is now close to what mid and low mode present. The tables below
+are printed by ``.venv/bin/python -m ascstack.design.match``.
 
 .. list-table:: Inductors, per side
    :header-rows: 1
@@ -473,8 +543,8 @@ for this pin, matched or not, is 3.110 dB, so the match is within 0.02 dB of
 what the inductor model allows in this topology. The input stage study
 (``study/input_stage``) found 1 dB more S21 from a 10 kohm gate feed and four
 coupling units, but full mode gained 0.13 dB more than low mode, which the
-spread at slow cannot carry, so the input keeps its 1 kohm feed and two units
-(see Large signal). The series capacitor is sized at cap_typ only, and the
+spread at slow could not carry before the crossings study, so the input keeps
+its 1 kohm feed and two units (see Large signal). The series capacitor is sized at cap_typ only, and the
 match is not re-sized at the other corners.
 
 S-parameters
@@ -489,7 +559,7 @@ enable sources' DC values and no ``reset``, and the bench prints its figures
 only when every mode's enable code differed from the one before. mu is the
 Edwards-Sinsky factor, computed over the sweep in the control script and kept
 at full precision in ngspice's const plot. The figures come from
-``signoff run signoff/drive.toml`` on the schematic.
+``sh study/crossings/run.sh 5 7``, case ``trim1.5k_k0.22_on0.07``.
 
 .. list-table:: S21, S11 and S22 at 2.45 GHz (dB), schematic
    :header-rows: 1
@@ -501,35 +571,38 @@ at full precision in ngspice's const plot. The figures come from
      - Spread
      - mu_min
    * - typ
-     - 13.97 / -19.5 / -3.8
-     - 13.04 / -17.8 / -4.0
-     - 12.17 / -16.1 / -4.0
-     - 1.798
+     - 13.01 / -12.5 / -3.9
+     - 12.88 / -16.8 / -4.1
+     - 11.98 / -15.2 / -4.1
+     - 1.032
      - 1.035
    * - slow
-     - 12.45 / -16.8 / -3.7
-     - 11.53 / -15.7 / -3.9
-     - 10.51 / -14.2 / -3.8
-     - 1.945
+     - 11.44 / -11.4 / -3.7
+     - 11.34 / -14.8 / -3.9
+     - 10.27 / -13.4 / -3.8
+     - 1.167
      - 1.032
    * - fast
-     - 15.59 / -25.3 / -3.9
-     - 14.66 / -21.9 / -4.1
-     - 13.94 / -19.7 / -4.2
-     - 1.645
+     - 14.73 / -14.9 / -4.1
+     - 14.53 / -20.6 / -4.2
+     - 13.79 / -18.5 / -4.3
+     - 0.937
      - 1.039
 
 Over the 40 mismatch samples at typ (seeds 1 to 40, every mode of a sample on
-the same draw) the spread lies between 1.764 dB and 1.831 dB. The rows
-``s21_min`` (at least 10 dB), ``s21_spread`` and ``s21_spread_mismatch`` (at
-most 2 dB) and ``mu_min`` (at least 1) are met on the schematic at every
-corner. The spread at slow, 1.945 dB, is the row with the least margin.
+the same draw, ``sh study/crossings/run.sh 7 6``, case ``chosen_mc``) the
+spread lies between 1.002 dB and 1.066 dB. The rows ``s21_min`` (at least
+10 dB), ``s21_spread`` and ``s21_spread_mismatch`` (at most 2 dB) and
+``mu_min`` (at least 1) are met at every corner. Of the gain rows, low
+mode's S21 at slow, 10.27 dB, has the least margin. Full mode's S11 is the
+worst of the three modes, since the input match is sized for full mode
+without the trim (see Match and inductors).
 
 mu is least at the 0.1 GHz end of the sweep in every mode and corner. There
 the chokes and the shunt inductor short the drain and the series capacitor
 leaves the load port nearly lossless, and with S12 S21 near -190 dB mu is
-1/|S22|. Before the load shunt it was 1.002, and no loss at the gate or the
-drain could move it. The 3 kohm shunt at each load pin gives |S22| = 0.968
+1/\|S22\|. Before the load shunt it was 1.002, and no loss at the gate or the
+drain could move it. The 3 kohm shunt at each load pin gives \|S22\| = 0.968
 and mu = 1.03 there for 0.08 dB of S21 at 2.45 GHz (``study/input_stage``).
 The 40 samples move mu by 0.0002 only, since passive parts set it.
 
@@ -546,28 +619,37 @@ Characterisation runs
 
 ``ascstack sim drive`` runs the same benches on our side to show figures over
 the corners and mismatch, without judging them. Each bench runs once at every
-corner of ``signoff/drive.limits.toml`` without mismatch and, with ``--mc N``,
-N more times at typ with the kit's mismatch sections and seeds 1 to N.
-``.venv/bin/ascstack sim drive --bench op,pcomp,stress,sp --corners
-typ,slow,fast`` gave the same figures as the signoff run above, and the plots
-below come from that run (``build/sim/plots``), kept in ``doc/figures``.
+corner of ``signoff/drive.limits.toml``, or at the corners and crossings named
+with ``--corners``, without mismatch and, with ``--mc N``, N more times at typ
+with the kit's mismatch sections and seeds 1 to N. The figures of this page
+come from two scripts of the crossings study. ``sh study/crossings/run.sh 5 7``
+runs the op, sp, pcomp and stress benches at the three locked corners and the
+eight crossings, and its case ``trim1.5k_k0.22_on0.07`` is the tile's
+defaults. ``sh study/crossings/run.sh 7 6`` runs the power-up bench at each
+corner and crossing (cases ``chosen_power_up_<corner>``) and the sp bench with
+40 mismatch samples at typ (case ``chosen_mc``). No figure on this page
+comes from a ``signoff run`` of this design. The plots kept in
+``doc/figures`` are copies of ``sp_typ.png``, ``pcomp_typ.png`` and
+``stress_fast_full_p.png`` in ``build/study/crossings/trim1.5k_k0.22_on0.07/sim/plots``.
 
 .. image:: figures/drive_sp_typ.png
    :alt: S21, S11 and S22 per mode against frequency at typ, and mu below
 
-The reference current hardly moves between corners (94.92, 95.10 and
-95.59 uA at typ, slow and fast), because in the constant-gm loop the fall of
-k' and the rise of the rppd's resistance at slow offset each other. The square
-law with k' fitted at each corner predicts 13 % more at slow than at typ, so
-that hand model does not carry across corners, and ``tests/test_sim.py`` keeps
-that comparison as a listed miss. The on level (2.49, 2.64 and 2.32 V) and the
-full-mode CS current (22.6, 22.0 and 23.6 mA) are what show that each run got
-its own corner. Over 40 samples at typ the power-up ratio ran from 0.948 to
-1.050 on the schematic before the large-signal study (``ascstack sim drive
---bench sp,op,power_up --corners typ,slow,fast --mc 40``), because the mismatch moves the reference's own current against
-the fixed sizing value. The ``power_up`` row is held without samples, and a
-row that compares the end current with the same run's operating point would
-stand up to mismatch better.
+The reference current hardly moves between corners (``live_ua`` 94.92, 95.10
+and 95.61 uA at typ, slow and fast), because in the constant-gm loop the fall
+of k' and the rise of the rppd's resistance at slow offset each other. The
+square law with k' fitted at each corner predicts 13 % more at slow than at
+typ, so that hand model does not carry across corners, and
+``tests/test_sim.py`` keeps that comparison as a listed miss. The full-mode on
+level (2.39, 2.54 and 2.23 V) and CS current (22.5, 21.8 and 23.4 mA) are what
+show that each run got its own corner. Over 40 samples at typ the power-up
+ratio to the sizing current ran from 0.948 to 1.050 on the schematic before
+the large-signal study (``ascstack sim drive --bench sp,op,power_up --corners
+typ,slow,fast --mc 40``), because the mismatch moves the reference's own
+current against the fixed sizing value. The ``power_up`` row now holds the
+end current against the same run's live operating point, which the mismatch
+moves with it. The row is held without samples, and the power-up bench has
+not been run with mismatch on this design.
 
 Cross-checks, all in ``tests/``:
 
@@ -586,7 +668,9 @@ Cross-checks, all in ``tests/``:
   study): 1.667, 1.672 and 1.676 pF measured
   against 1.610, 1.617 and 1.630 pF estimated in full, mid and low mode
   (design review DR-5), in ``test_input_capacitance.py``. The change from full
-  to low is 0.5 %, so the input match does not detune between the modes.
+  to low is 0.5 %, so the CS alone does not detune the input match between
+  the modes. The input trim's switch adds its channel capacitance to the gate
+  in full mode alone (see Bias).
 
 Compression
 -----------
@@ -594,10 +678,10 @@ Compression
 The ``pcomp`` bench drives the tile from a 100 ohm differential source
 through the ideal balun and the input match, with the chokes, the output
 shunt inductors and a 100 ohm differential load exactly as in the sp bench.
-The tone at 2.45 GHz steps through 12 levels of available power, from
--24 dBm to +4 dBm, 1 dB apart around compression and coarser below it. Each
-level is held for 14 periods at 48 points per period, and the first 6 are
-dropped. One ``.tran`` runs per mode, and the modes are stepped with
+The tone at 2.45 GHz steps through 11 levels of available power (-24, -16,
+-6, -4, -3, -2, -1, 0, 1, 2 and 4 dBm), 1 dB apart around compression and
+coarser below it. Each level is held for 14 periods at 48 points per period,
+and the first 6 are dropped. One ``.tran`` runs per mode, and the modes are stepped with
 ``alter`` on the enables, so a mismatch sample keeps its draw. Each mode's
 waveforms go to ``pcomp_<mode>.raw`` and the post step
 (``python3 -m ascstack.sim.pcomp``) takes the fundamental of the source and
@@ -613,8 +697,8 @@ at the operating point with no drive.
 
 The figures per mode and corner are in the table of Large signal below.
 
-The plot is ``build/sim/plots/pcomp_typ.png`` of the ``ascstack sim`` run
-named under Characterisation runs, kept as ``doc/figures/drive_pcomp_typ.png``.
+The plot kept as ``doc/figures/drive_pcomp_typ.png`` is ``pcomp_typ.png`` of
+case ``trim1.5k_k0.22_on0.07``.
 
 .. image:: figures/drive_pcomp_typ.png
    :alt: gain, PAE and supply power against output power per mode at typ
@@ -661,23 +745,28 @@ from ngspice's own expanded listing of the deck, so the same bench serves an
 extracted netlist. It refuses a drain that rests more than 10 mV from VDD, a
 drive more than 0.05 dB from the sweep's OCP1dB, a device under its rated
 length and any listing line or net that it cannot read. It prints the peak
-of every terminal pair of the 269 hv devices and writes them per device and
+of every terminal pair of the 278 hv devices and writes them per device and
 mode to ``stress_peaks.csv``.
 
 The peaks per mode and corner, with the device that sets each, are in the
 table of Large signal below. The drain-bulk peak, which holds no row, reaches
-4.38, 3.97 and 4.82 V at typ, slow and fast, and the source-bulk peak 1.70 V
-at the internal rail. The least drawn length is 0.5 um, on the PMOS of the
-enable inverters, exactly their rated length. The parked cells carry 35 and
-6 uA at typ (mid and low mode), 41 and 13 uA at slow and 36 and 2 uA at
-fast, averaged over the drive's periods, against a CS current near 20 mA.
-The figure comes from the parked CG devices' own current vectors, which only
-the schematic has (see ``signoff/pending``).
+4.33, 3.96 and 4.76 V at typ, slow and fast, and the source-bulk peak 2.03,
+1.97 and 1.92 V, on the NOR's series PMOS between its inner node and its well
+on the rail, in mid mode. The least drawn length is 0.5 um, on the PMOS of
+the inverters, the NOR and the CG and level switches, exactly their rated
+length. The parked
+cells carry 75 and 3 uA at typ (mid and low mode), 85 and 9 uA at slow and
+75 and 1 uA at fast, averaged over the drive's periods, against a CS current
+near 20 mA. Mid mode's parked CG now sits higher over the mid node (see
+Bias), and its figure is about twice that of case ``base``. The figure comes
+from the parked CG devices' own current vectors, which only the schematic has
+(see ``signoff/pending``). The figures of this section are
+those of case ``trim1.5k_k0.22_on0.07`` of ``sh study/crossings/run.sh 5 7``.
 
-The plot is ``build/sim/plots/stress_fast_full_p.png`` of the same
-``ascstack sim`` run, kept as ``doc/figures/drive_stress_fast.png``. It shows
-the drain, the mid node and the CG gates of side P in full mode at fast,
-where ``stress_vds`` has its peak of 3.254 V.
+The plot kept as ``doc/figures/drive_stress_fast.png`` is
+``stress_fast_full_p.png`` of case ``trim1.5k_k0.22_on0.07``. It shows the
+drain, the mid node and the CG gates of side P in full mode at fast, where
+``stress_vds`` has its peak of 3.291 V (3.254 V before the crossings study).
 
 .. image:: figures/drive_stress_fast.png
    :alt: drain, mid node and CG gates of side P at fast, full mode, at OCP1dB
@@ -697,9 +786,12 @@ window at typ, slow and fast: a 51 ohm drain load per side, a 0.5 pF CG
 bypass, a 2-finger replica, low mode's levels 0.18 of the replica CG's
 gate-source voltage under the others' and low mode at 84 % of full mode's
 current. The codes stay as they were built, because parking the 4-unit cell
-in low mode (low=011) cost spread and parked current in the study.
+in low mode (low=011) cost spread and parked current in the study. The
+crossings study (``doc/crossings.rst``) then added the full-mode input trim,
+raised low mode's step to 0.22 and took full and mid mode's on level 0.07
+under the replica's gate (see Bias).
 
-.. list-table:: Modes as chosen, typ
+.. list-table:: Modes as chosen, typ, ``sh study/crossings/run.sh 5 7``, case ``trim1.5k_k0.22_on0.07``
    :header-rows: 1
 
    * - Mode
@@ -711,31 +803,29 @@ in low mode (low=011) cost spread and parked current in the study.
    * - full
      - 111
      - 22.0
-     - 2.486
+     - 2.388
      - (nothing parked)
-     - 1.097
+     - 1.017
    * - mid
      - 110
      - 19.4
-     - 2.425
+     - 2.330
      - 1.499
-     - 1.039
+     - 0.961
    * - low
      - 101
      - 18.5
-     - 2.163
-     - 1.245
-     - 0.793
+     - 2.109
+     - 1.191
+     - 0.750
 
 The table below gives, per mode and corner, the small-signal gain and OCP1dB
 of the pcomp bench, the PAE at the mode's OCP1dB, the quiescent supply power
 and the four peak terminal voltages of the stress bench at the mode's OCP1dB
-drive, each with the device that sets it. It comes from ``.venv/bin/ascstack
-sim drive --bench op,pcomp,stress,sp --corners typ,slow,fast``, and
-``taskset -c 0-3 signoff run signoff/drive.toml`` on the same schematic gave
-the same row figures.
+drive, each with the device that sets it. The NOR is the trim's full-mode
+select (``xfull_select``), and the select inverter makes ``en2_bb``.
 
-.. list-table:: Large signal per mode, schematic
+.. list-table:: Large signal per mode, ``sh study/crossings/run.sh 5 7``, case ``trim1.5k_k0.22_on0.07``
    :header-rows: 1
 
    * - Corner
@@ -750,115 +840,121 @@ the same row figures.
      - Vds peak (V)
    * - typ
      - full
-     - 13.95
-     - 13.24
-     - 11.99
-     - 154.4
-     - 2.833 (select inverter PMOS)
-     - 2.869 (CG4 switch PMOS, side N)
-     - 2.880 (CG4 gate, side N)
-     - 2.838 (EN4 inverter PMOS)
+     - 12.99
+     - 12.87
+     - 10.96
+     - 153.4
+     - 2.840 (NOR series PMOS)
+     - 2.853 (NOR NMOS on en1_b)
+     - 2.855 (trim switch, side P)
+     - 2.855 (NOR NMOS on en1_b)
    * - typ
      - mid
-     - 13.02
-     - 11.90
-     - 9.86
-     - 136.7
+     - 12.86
+     - 11.25
+     - 8.66
+     - 135.7
+     - 2.833 (select inverter PMOS)
      - 2.834 (select inverter PMOS)
-     - 2.834 (select inverter PMOS)
-     - 2.834 (select inverter PMOS)
-     - 2.838 (EN4 inverter PMOS)
+     - 2.833 (select inverter PMOS)
+     - 2.837 (EN4 inverter PMOS)
    * - typ
      - low
-     - 12.15
-     - 9.00
-     - 5.57
-     - 128.5
-     - 2.829 (select inverter NMOS)
-     - 2.829 (select inverter PMOS)
-     - 2.829 (select inverter NMOS)
-     - 2.836 (EN4 inverter PMOS)
+     - 11.95
+     - 8.47
+     - 4.98
+     - 127.7
+     - 2.830 (NOR PMOS on the rail)
+     - 2.830 (NOR PMOS on the rail)
+     - 2.830 (NOR PMOS on the rail)
+     - 2.835 (EN4 inverter PMOS)
    * - slow
      - full
-     - 12.43
-     - 12.36
-     - 11.01
-     - 136.3
-     - 2.811 (select inverter PMOS)
-     - 2.998 (CG4 switch PMOS, side N)
-     - 3.012 (CG4 gate, side N)
-     - 2.816 (EN4 inverter PMOS)
+     - 11.42
+     - 12.39
+     - 10.72
+     - 135.4
+     - 2.828 (NOR series PMOS)
+     - 2.890 (CG4 switch PMOS, side N)
+     - 2.906 (CG4 gate, side N)
+     - 2.869 (NOR NMOS on en1_b)
    * - slow
      - mid
-     - 11.50
-     - 11.07
-     - 9.05
-     - 121.0
-     - 2.814 (select inverter PMOS)
-     - 2.924 (CG4 switch PMOS, side N)
-     - 2.939 (CG4 gate, side N)
+     - 11.32
+     - 10.45
+     - 7.99
+     - 120.1
+     - 2.815 (NOR NMOS on en1_b)
+     - 2.816 (NOR NMOS on en1_b)
+     - 2.815 (NOR NMOS on en1_b)
      - 2.818 (EN4 inverter PMOS)
    * - slow
      - low
-     - 10.48
-     - 8.16
-     - 5.04
-     - 113.6
+     - 10.25
+     - 7.67
+     - 4.54
+     - 112.8
      - 2.814 (select inverter NMOS)
-     - 2.814 (select inverter PMOS)
+     - 2.816 (NOR series PMOS)
      - 2.814 (select inverter NMOS)
-     - 2.816 (EN4 inverter PMOS)
+     - 2.817 (NOR series PMOS)
    * - fast
      - full
-     - 15.57
-     - 14.19
-     - 13.15
-     - 175.2
-     - 2.745 (select inverter PMOS)
-     - 2.744 (select inverter PMOS)
-     - 2.745 (select inverter PMOS)
-     - 3.254 (CG, side P)
+     - 14.71
+     - 13.75
+     - 11.96
+     - 174.2
+     - 2.751 (NOR series PMOS)
+     - 2.758 (NOR NMOS on en1_b)
+     - 2.757 (trim switch, side P)
+     - 3.291 (CG, side P)
    * - fast
      - mid
-     - 14.63
-     - 12.83
-     - 10.83
-     - 154.7
-     - 2.746 (select inverter PMOS)
-     - 3.135 (parked CG1 gate, side P)
-     - 2.746 (select inverter PMOS)
-     - 3.141 (CG, side P)
+     - 14.51
+     - 12.22
+     - 9.60
+     - 153.8
+     - 2.745 (select inverter PMOS)
+     - 3.070 (parked CG1 gate, side P)
+     - 2.745 (select inverter PMOS)
+     - 3.169 (CG, side P)
    * - fast
      - low
-     - 13.92
-     - 10.03
-     - 6.31
-     - 145.8
-     - 2.740 (select inverter NMOS)
-     - 3.061 (parked CG2 gate, side P)
-     - 2.740 (select inverter NMOS)
-     - 3.186 (CG, side P)
+     - 13.76
+     - 9.48
+     - 5.63
+     - 145.1
+     - 2.741 (NOR PMOS on the rail)
+     - 3.074 (parked CG2 gate, side P)
+     - 2.741 (NOR PMOS on the rail)
+     - 3.204 (CG, side P)
 
-Every binding row holds at every corner. Full-mode OCP1dB is least at slow
-(12.36 dBm) and the span least at fast (4.16 dB). The CG sets the Vds peak
-at fast (3.254 V, drain at OUTP against the mid node) and the parked CG1 gate
-the Vgd peak in mid mode (3.135 V). The CG4 gate's own RF swing over its
-0.5 pF bypass sets the Vgb peak at slow (3.012 V, gate against the grounded
-bulk). The rest come from the switch logic on the internal rail and hardly
-move with the drive. The load is low enough that the parked gates hold their
-gate-drain rating with a hard bypass, so no follower capacitors are drawn.
+Every binding row of these benches holds at every corner. Full-mode OCP1dB
+is least at slow (12.39 dBm) and the span least at fast (4.28 dB). The CG
+sets the Vds peak at fast (3.291 V, drain at OUTP against the mid node),
+9 mV under its row, and the parked CG2 gate the Vgd peak in low mode
+(3.074 V). The CG4 gate's own RF swing over its 0.5 pF bypass sets the Vgb
+peak at slow (2.906 V, gate against the grounded bulk). The other peaks come
+from the switch logic on the internal rail, which now includes the trim's
+NOR and the trim switches' gates on ``full_on``, and hardly move with the
+drive. The load is low enough that the parked gates hold their gate-drain
+rating with a hard bypass, so no follower capacitors are drawn. Against case
+``base``, full-mode OCP1dB is 0.37 dB lower at typ, 0.02 dB higher at slow
+and 0.44 dB lower at fast. The trim raised it in the study, and the lower on
+level takes it down again.
 
 The DC saving and the spread pull against each other (design review R4-7).
 Low mode's lower on level gives the span for less gain than a lower current
 would, but it still takes gain, and low mode's current was raised from 78 %
 to 84 % of full mode's to hold the spread at slow under 2 dB. That takes the
-DC saving from about 21 % to 16.7 % (``dc_saving_pct``, 16.67 % at slow and
-16.79 % at typ and fast), against the 30 % of the stretch row. The study's
-attempt 4 measured the slope: 0.06 of share buys about 0.18 dB of spread and
-costs about 4.5 points of saving. The stretch row ``pae_full`` misses too
-(11.0 % at slow to 13.2 % at fast against 15 %), because the smaller bypass
-and the lower load line that the stress rows need lower the full-mode
-OCP1dB. Neither stretch row gates anything.
+DC saving from about 21 % to 16.7 % (``dc_saving_pct``, 16.63 % at slow to
+16.72 % at typ in case ``trim1.5k_k0.22_on0.07``), against the 30 % of the
+stretch row. The large-signal study's attempt 4 measured the slope: 0.06 of
+share buys about 0.18 dB of spread and costs about 4.5 points of saving. The
+stretch row ``pae_full`` misses too (10.7 % at slow to 12.0 % at fast against
+15 %), because the smaller bypass and the lower load line that the stress
+rows need lower the full-mode OCP1dB, and the trim takes full-mode gain.
+Neither stretch row gates anything.
 
 The halved-CG fault
 -------------------
@@ -868,11 +964,13 @@ draws every CG finger of the 4-unit cell at half its width, so full mode runs
 on 5 CG units' worth and low mode on 3. Each narrower CG needs more
 gate-source voltage at the current peak, which pulls the mid node onto the CS
 knee sooner. The fault is entered against ``stress_vds``, because the span
-grows under it. ``taskset -c 0-3 signoff run signoff/drive.toml`` runs it and
-sees the row fail on the faulty copy, at 3.327 V at fast against 3.254 V on
+grows under it. ``taskset -c 0-3 signoff run signoff/drive.toml`` ran it and
+saw the row fail on the faulty copy, at 3.327 V at fast against 3.254 V on
 the good schematic. The table comes from ``ascstack sim drive --bench
 pcomp,stress --corners typ,slow,fast`` run in a copy of the project with the
 patch applied (``patch -p1``), against the same command on the schematic.
+The figures of this section are of the design before the crossings study and
+have not been run again on this design.
 
 .. list-table:: Change under the fault, faulty copy minus the schematic (faulty figure in brackets)
    :header-rows: 1
@@ -922,7 +1020,7 @@ expected peak is VDD plus the swing that the 51 ohm drain load per side takes
 from the mode's CS current, or the swing down to the CG's knee (mid node plus
 0.3 V) where that is less.
 
-.. list-table:: Park margin, ``ascstack sim drive --bench op,pcomp,stress,sp --corners typ,slow,fast``
+.. list-table:: Park margin, ``sh study/crossings/run.sh 5 7``, case ``trim1.5k_k0.22_on0.07``
    :header-rows: 1
 
    * - Corner
@@ -932,34 +1030,34 @@ from the mode's CS current, or the swing down to the CG's knee (mid node plus
      - Parked gate-drain peak at OCP1dB (V)
    * - typ
      - mid
-     - 4.321
-     - 0.478
-     - 2.635
+     - 4.314
+     - 0.485
+     - 2.575
    * - typ
      - low
-     - 4.259
-     - 0.286
-     - 2.608
+     - 4.253
+     - 0.238
+     - 2.630
    * - slow
      - mid
-     - 3.995
-     - 0.898
-     - 2.160
+     - 3.987
+     - 0.905
+     - 2.108
    * - slow
      - low
-     - 3.933
-     - 0.688
-     - 2.178
+     - 3.927
+     - 0.636
+     - 2.209
    * - fast
      - mid
-     - 4.660
-     - 0.044
-     - 3.135
+     - 4.653
+     - 0.050
+     - 3.070
    * - fast
      - low
-     - 4.598
-     - -0.130
-     - 3.061
+     - 4.593
+     - -0.175
+     - 3.074
 
 The estimate is negative only at fast in low mode. The stress bench measures
 the parked gate-drain peak at each mode's OCP1dB drive

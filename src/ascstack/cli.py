@@ -342,7 +342,8 @@ def _design_options(drain_load, cg_bypass, replica_fingers, shares, low_step, on
     farads = None if cg_bypass is None else cmim.capacitance_f(cg_bypass, "--cg-bypass")
     pin = None if pin_admittance is None else tile.parse_admittance(pin_admittance)
     return dict(drain_load=ohms(drain_load, "--drain-load"), cg_bypass=farads, replica_fingers=replica_fingers,
-                shares_text=shares, low_step=low_step, on_step=on_step, gate_resistance=ohms(gate_resistance, "--gate-resistance"),
+                shares_text=shares, low_step=low_step, on_step=on_step,
+                gate_resistance=ohms(gate_resistance, "--gate-resistance"),
                 load_shunt=math.inf if load_shunt == "none" else ohms(load_shunt, "--load-shunt"),
                 pin_admittance=pin, input_units=input_units,
                 full_trim=math.inf if full_trim == "none" else ohms(full_trim, "--full-trim"))

@@ -239,10 +239,11 @@ class Bias:
     load_shunt: float = 3e3
     load_shunt_width: float = 2 * UM
 
-    # Full-mode input trim: an rppd from each CS gate to the bias node through
-    # an NMOS switch that is on in full mode alone, none when None. It takes
-    # gain off full mode ahead of the CS and leaves its OCP1dB where it was,
-    # which narrows the S21 spread without touching the span.
+    # Full-mode input trim: an NMOS switch from each CS gate to an rppd to the
+    # bias node, on in full mode alone, none when None. It takes gain off full
+    # mode ahead of the CS, which narrows the S21 spread. More than half comes
+    # from the on switch's channel capacitance detuning the input match, and
+    # full-mode OCP1dB rose with it (study/crossings).
     trim_resistance: float = 1.5e3
     trim_width: float = 2 * UM
     trim_switch: Mos = Mos(40 * UM, 0.6 * UM, 4)

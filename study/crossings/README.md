@@ -174,3 +174,61 @@ voltage that tracks the CS knee.
 
 Both hold every binding row at every corner and crossing, with 9 to 17 mV
 left on the stress rows.
+
+### Attempt 6: a smaller CG bypass on the second case (`run.sh 6`)
+
+Step 0.22, on step 0.07 and 0.45 pF on each CG gate, so that the gates follow
+the drain further and the fast CG drain-source peak falls.
+
+| Case | spread (worst) | s21_min | span (worst) | ocp1db_full (worst) | stress_vgb | stress_vds |
+|---|---|---|---|---|---|---|
+| step 0.22, on 0.07, 0.45 pF | 1.649 ff_hot_high | 10.13 slow | 4.170 ss_cold | 12.11 least_current | 3.279 most_current | 3.256 fast |
+
+It buys 35 mV on the fast drain-source peak for 0.14 dB of S21 at slow and
+0.19 dB of full-mode OCP1dB at least_current, and gives 17 mV of gate-bulk
+back.
+
+## The chosen point
+
+Step 0.22 and on step 0.07 with the 0.5 pF bypass (attempt 5, second case),
+now the tile's defaults. Of the three cases that hold every row it keeps the
+most on the gain rows and on the gate-bulk crest, which the plan expects
+extraction to eat first (gate-bus and strap resistance cost S21 at slow, and
+the CG bypass lead lets the CG gate swing more). The price is the fast CG
+drain-source peak at 3.291 V, 9 mV under its row, against 46 mV before the
+study. doc/crossings.rst gives every row at every corner and crossing.
+`sh study/crossings/run.sh 7 6` ran the power-up bench at every corner
+(ratio 0.9998 to 1.0000 against the live current) and 40 mismatch samples
+at typ (spread 1.002 to 1.066 dB, S21 at least 11.69 dB).
+
+| Row | Before (attempt 1), worst | Chosen, worst |
+|---|---|---|
+| s21_spread | 2.205 dB, ff_hot_high | 1.628 dB, ff_hot_high |
+| s21_min | 10.51 dB, slow | 10.27 dB, slow |
+| ocp1db_span | 3.873 dB, ss_cold | 4.157 dB, ss_cold |
+| ocp1db_full | 12.36 dBm, slow | 12.30 dBm, least_current |
+| stress_vgb | 3.396 V, most_current | 3.262 V, most_current |
+| stress_vgd | 3.382 V, most_current | 3.247 V, most_current |
+| stress_vds | 3.254 V, fast | 3.291 V, fast |
+| dc_saving (stretch) | 16.67 %, slow | 16.63 %, slow |
+| pae_full (stretch) | 8.93 %, ff_hot_high | 8.25 %, ff_hot_high |
+
+The DC saving stays where the low-mode share of 0.84 put it, since no case
+changed a current. pcomp printed it for every candidate, and its least over
+the corners it ran was 16.67 % in attempt 1, 16.67 % for the trim alone at
+slow and fast, 16.93 % with step 0.20, 16.58 % for step 0.21 with on step
+0.06 and 16.63 % for both cases of step 0.22 with on step 0.07. The trim costs full-mode PAE, because full mode needs
+more input power for the same output.
+
+## Not done
+
+- The mechanism by which the drawn trim raises full-mode OCP1dB was not
+  isolated. The ideal resistor of the plan's outside run did not do it.
+- The input match was not sized again for the trimmed full mode. It is still
+  sized for the full-mode pin admittance without the trim. With the trim, mid
+  and low mode's gate capacitance is within 1 % of that untrimmed value.
+- Mismatch samples ran at typ only, as signoff runs them. The hot spread has
+  no sample run.
+- The admittance and op benches' own checks at the crossings beyond what
+  `tests/test_drive_levels.py` holds (every tap at its share, CS headroom
+  over 0.1 V, on level under 3.0 V) were not extended.
