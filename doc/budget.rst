@@ -8,8 +8,9 @@ measurements come from a clean clone run as
 whose whole run took 2 min 27 s on the commit that added the power-up bench,
 3 min 43 s once the sp bench was in, 20 min 32 s once the pcomp and stress
 benches and the halved-CG fault were in, 22 min 1 s with the large-signal
-study's design options and tests, and 19 min 42 s with the study's chosen
-point drawn (the tile of commit 1fb49a4).
+study's design options and tests, 19 min 42 s with the study's chosen
+point drawn (the tile of commit 1fb49a4), and 33 min 26 s once the crossings
+study added three corners to ``signoff/drive.toml`` (commit 2a19172).
 Per-step times are read from the tools' own timings in that log.
 
 .. list-table::
@@ -24,8 +25,8 @@ Per-step times are read from the tools' own timings in that log.
    * - unit tests
      - 3
      - 3.6 in the clean-clone run that added the benches (1018 tests, 217 s), 3.2 with the
-       study's design options (1051 tests, 191 s) and 4.1 in the latest (1149 tests, 245 s), over
-       the plan's line each time. The tile runs of the
+       study's design options (1051 tests, 191 s), 4.1 with the study's chosen point (1149 tests,
+       245 s) and 4.4 with the crossings (1240 tests, 266 s), over the plan's line each time. The tile runs of the
        compression and stress cross-checks (``tests/test_pcomp_bench.py`` and
        ``tests/test_stress_bench.py``) take about 100 s of it and ``tests/test_sim.py`` about 60 s.
        The whole run stays far inside its 60 minutes, so the line was left as it is.
@@ -42,16 +43,25 @@ Per-step times are read from the tools' own timings in that log.
      - 12
      - 6.7 when they landed (the driver's spec check rose from 73 s to 473 s, ``taskset -c 0,1
        signoff run signoff/drive.toml``, about 110 s per pcomp run and 125 s per stress run on one
-       core, two runs at a time). The driver's whole spec check took 472 s in the latest run.
+       core, two runs at a time). The driver's whole spec check took 472 s at three corners and
+       788 s at six, once the crossings ff_hot_high, ff_hot_low and ss_cold became corners. The
+       -10 dBm level of the compression sweep was dropped to pay for part of that.
    * - planted faults of the driver
      - 10
      - 6.9 when the halved-CG fault landed (416 s: ``halve_cg_largest``, whose build and stress
-       bench at three corners take most of it, and ``startup_removed``), and 6.4 in the latest
-       (384 s)
+       bench at three corners take most of it, and ``startup_removed``), 6.4 with the
+       large-signal study's point (384 s) and 14.5 at six corners (871 s)
    * - total
      - 50
-     - 19.7 (whole clean-clone run with the study's chosen point; in it the unit tests took
-       245 s for 1149 tests, the driver's spec check 472 s and its faults 384 s)
+     - 33.4 (whole clean-clone run with the crossings held at six corners; in it the unit tests
+       took 266 s for 1240 tests, the driver's spec check 788 s and its faults 871 s)
+
+The three crossing corners doubled the driver's spec and fault lines on the
+schematic. The plan's layout budget assumes three corners and an extraction
+slowdown of 2.4, which at six corners would take the spec and fault lines to
+about 31 and 35 minutes and the whole run past 60. The layout step must
+therefore shorten the benches (the pcomp bench first) or hold fewer rows at
+the crossing corners before every bench runs on the extracted netlist.
 
 Area budget
 ===========

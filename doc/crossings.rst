@@ -221,7 +221,11 @@ against the 94.9 uA of the bias sizing, as a constant-gm current must, so a
 ratio to the sizing current would only measure that. At every corner and
 crossing the ratio is 0.9998 to 1.0000 (``sh study/crossings/run.sh 7 6``).
 At ss_cold the held case needs ``.option itl1=5000`` to start from the dead
-state.
+state. With the start-up removed (the ``startup_removed`` fault, in the
+clean-clone CI run of commit 2a19172) even that was not enough there: the
+held case released with VP at 2.46 V, so the bench printed no ratio at
+ss_cold. The fault was caught by the figure at the five other corners
+(ratios under 2e-6), but signoff named the missing value at ss_cold first.
 
 Tables per corner
 -----------------

@@ -146,21 +146,21 @@ nominal run. The sp bench adds `build/sim/plots/sp_<corner>.png`, a histogram
 of `s21_spread_db` over the samples, and the typical corner's Touchstone files
 in `build/sim/touchstone/`. These rows of the sp bench's figures come from
 `taskset -c 2,3 .venv/bin/ascstack sim drive --bench sp --corners typ,slow,fast --mc 40`,
-which made 43 runs in 53 s on two cores:
+which made 43 runs in 48 s on two cores with the crossings study's defaults:
 
     bench  figure         corner  runs           count     least      mean  greatest
-    sp     s21_min_db     typ     nominal            1   14.2987   14.2987   14.2987
-    sp     s21_min_db     typ     mismatch 1-40     40   13.9832   14.2895   14.5598
-    sp     s21_min_db     slow    nominal            1   12.5522   12.5522   12.5522
-    sp     s21_min_db     fast    nominal            1   16.1579   16.1579   16.1579
-    sp     s21_spread_db  typ     nominal            1    1.5185    1.5185    1.5185
-    sp     s21_spread_db  typ     mismatch 1-40     40    1.4919   1.51951    1.5536
-    sp     s21_spread_db  slow    nominal            1    1.5412    1.5412    1.5412
-    sp     s21_spread_db  fast    nominal            1    1.5131    1.5131    1.5131
-    sp     mu_min         typ     nominal            1   1.00024   1.00024   1.00024
-    sp     mu_min         typ     mismatch 1-40     40   1.00024   1.00024   1.00024
-    sp     mu_min         slow    nominal            1   1.00029   1.00029   1.00029
-    sp     mu_min         fast    nominal            1   1.00019   1.00019   1.00019
+    sp     s21_min_db     typ     nominal            1   11.9794   11.9794   11.9794
+    sp     s21_min_db     typ     mismatch 1-40     40   11.6918   11.9694    12.232
+    sp     s21_min_db     slow    nominal            1   10.2722   10.2722   10.2722
+    sp     s21_min_db     fast    nominal            1   13.7919   13.7919   13.7919
+    sp     s21_spread_db  typ     nominal            1    1.0317    1.0317    1.0317
+    sp     s21_spread_db  typ     mismatch 1-40     40    1.0022   1.03197    1.0663
+    sp     s21_spread_db  slow    nominal            1    1.1671    1.1671    1.1671
+    sp     s21_spread_db  fast    nominal            1    0.9374    0.9374    0.9374
+    sp     mu_min         typ     nominal            1   1.03513   1.03513   1.03513
+    sp     mu_min         typ     mismatch 1-40     40   1.03496   1.03509   1.03519
+    sp     mu_min         slow    nominal            1     1.032     1.032     1.032
+    sp     mu_min         fast    nominal            1   1.03899   1.03899   1.03899
 
 The whole table has every figure that the bench prints, per mode as well.
 The pcomp bench adds `plots/pcomp_<corner>.png` (gain, PAE and supply power
@@ -170,7 +170,8 @@ full-mode OCP1dB) and `stress_peaks_<corner>.csv`, the peak of every terminal
 pair of every hv device per mode. `taskset -c 4,5 .venv/bin/ascstack sim drive
 --bench pcomp,stress --corners typ,slow,fast --jobs 2` made those 6 runs in
 6.8 minutes.
-The plot of the typical corner from that run is kept as
+The plot of the typical corner of the same design (case
+`trim1.5k_k0.22_on0.07` of `sh study/crossings/run.sh 5 7`) is kept as
 `doc/figures/drive_sp_typ.png` (S21, S11 and S22 per mode above, mu below,
 with 2.45 GHz marked):
 

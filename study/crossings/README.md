@@ -149,7 +149,7 @@ ff_hot_low, one lever at a time:
 |---|---|---|---|
 | CG bypass 0.6 pF | 3.378 | 3.337 | fast CG drain-source over its row |
 | CG bypass 0.7 pF | 3.349 | 3.394 | the same, worse |
-| replica of 3 CS fingers | 3.238 | 3.286 | every level lower, low mode's headroom 0.17 V at ff_hot_high and the spread back to 1.90 dB (step 0.18) |
+| replica of 3 CS fingers | 3.238 | 3.286 | every level lower, so the spread at ff_hot_low is back to 2.040 dB and S21 at slow down to 10.00 dB |
 | drain load 46 ohm | 3.396 | 3.157 | S21 at slow 10.14 dB, and the output series capacitor grows past the area row |
 | full and mid on level 0.06 under the replica's gate | 3.283 | 3.288 | span at ss_cold 3.96 dB, full-mode OCP1dB at slow 12.49 dBm |
 | the same at 0.08 | 3.240 | 3.293 | span at ss_cold 3.77 dB |
