@@ -28,11 +28,11 @@ once that step is built.
        at least 0.6 um (NMOS) and 0.5 um (PMOS). A pair drawn at the 0.45 um of ``Gat.a3`` has no
        rating at all, so the stress rows would be checked against a limit that does not hold for it.
      - high
-     - The rated lengths are kept in ``rules.py`` and every hv device is drawn at them or longer.
+     - The rated lengths are kept in ``layout/rules.py`` and every hv device is drawn at them or longer.
        Gain and area were budgeted again at the longer gate.
      - The generator test ``tests/test_cascode.py::test_refuses_gate_under_rated_length``, in which
        the generator refuses an hv gate under 0.6 um (NMOS) or 0.5 um (PMOS), the rated lengths held
-       in ``src/ascstack/rules.py``, and the stress bench, which prints the least drawn length of
+       in ``src/ascstack/layout/rules.py``, and the stress bench, which prints the least drawn length of
        any hv device of the tile against its rated length and fails below it (0.5 um on the
        enable inverters' PMOS, exactly their rated length), build step 6.
    * - DR-2

@@ -426,7 +426,7 @@ Magic writes rppd without EXTBlock (111/0), and without it the kit's LVS finds
 no device. After Magic, the command adds EXTBlock with KLayout over every
 GatPoly shape that carries a body (GatPoly under pSD and SalBlock), grown by
 Rppd.d (0.18 um), closes gaps under EXTB.b and writes the GDS back in place.
-``python -m ascstack.extblock build/gds/rppd_2k_1k_1k.gds rppd_2k_1k_1k``
+``python -m ascstack.layout.extblock build/gds/rppd_2k_1k_1k.gds rppd_2k_1k_1k``
 checks a GDS. EXTBlock lives only in the GDS, never in the ``.mag``, so the
 GDS is what sign-off must read. LVS does not compare resistor bodies, so
 ``tests/test_rppd.py`` computes each segment's value from the drawn GDS and

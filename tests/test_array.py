@@ -7,7 +7,7 @@ from ascstack import DesignError
 from ascstack.modes import parse_currents, parse_modes
 from ascstack.netlist import render
 from ascstack.prim import array, cascode
-from ascstack.rules import RULES, nm
+from ascstack.layout.rules import RULES, nm
 from ascstack.values import current_a
 from helpers import invoke, written
 

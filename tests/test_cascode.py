@@ -6,7 +6,7 @@ from click.testing import CliRunner
 
 from ascstack import DesignError
 from ascstack.cli import main
-from ascstack.gds import GdsError, drawn_area
+from ascstack.layout.gds import GdsError, drawn_area
 from ascstack.netlist import render
 from ascstack.prim import cascode
 from helpers import invoke, written

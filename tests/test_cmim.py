@@ -9,7 +9,7 @@ from click.testing import CliRunner
 from ascstack import DesignError
 from ascstack.cli import main
 from ascstack.prim import cmim
-from ascstack.rules import nm
+from ascstack.layout.rules import nm
 from helpers import written
 
 MIM, VMIM, METAL5, TOPMETAL1 = (36, 0), (129, 0), (67, 0), (126, 0)
@@ -223,7 +223,7 @@ def test_netlist_puts_the_top_plate_first(built, name):
         assert nodes == ["PLUS", "MINUS", "cap_cmim"]
 
     # PLUS is labelled on TopMetal1, over the vias to the MIM; MINUS on Metal5
-    from ascstack.gds import pins
+    from ascstack.layout.gds import pins
     layers = {net: layer for net, layer, _ in pins(built / "gds" / f"{name}.gds", name)}
     assert layers == {"PLUS": "metal6", "MINUS": "metal5"}
 
@@ -276,7 +276,7 @@ def test_missing_magic_fails_and_names_run_folder(tmp_path):
 @pytest.mark.parametrize("rule, value, side", [("MIM.a", 2.0, 2000), ("MIM.f", 5.0, 2240),
                                                ("TV1.d", 0.9, 2220), ("TM1.a", 1.7, 1700)])
 def test_smallest_side_takes_the_binding_rule(monkeypatch, rule, value, side):
-    from ascstack import rules
+    from ascstack.layout import rules
 
     monkeypatch.setitem(rules.RULES, rule, value)
     assert cmim.smallest_side() == side

@@ -6,6 +6,7 @@ import subprocess
 import pytest
 
 from ascstack.block import drive as tile
+from ascstack.design import match
 from helpers import invoke, written
 
 MODES = "low=101,mid=110,full=111"
@@ -186,7 +187,6 @@ def test_enables_move_between_modes_and_parked_cells_are_off(built, tmp_path):
 # Design options of the large-signal study
 
 def test_drain_load_resizes_the_output_match(tmp_path):
-    from ascstack.design import match
     from ascstack.design.bias import square_cmim
 
     result, build = run(tmp_path, "--drain-load", "58", "--cg-bypass", "0.75p")
@@ -334,8 +334,8 @@ def test_pin_admittance_resizes_the_input_match(tmp_path):
 
 
 def test_pin_admittance_takes_a_negative_susceptance():
-    assert tile.parse_admittance("0.9-j1.5") == pytest.approx(complex(0.9e-3, -1.5e-3))
-    assert tile.parse_admittance(" 1e0 + j 14 ") == pytest.approx(complex(1e-3, 14e-3))
+    assert match.parse_admittance("0.9-j1.5") == pytest.approx(complex(0.9e-3, -1.5e-3))
+    assert match.parse_admittance(" 1e0 + j 14 ") == pytest.approx(complex(1e-3, 14e-3))
 
 
 def test_load_shunt_none_draws_none(tmp_path):

@@ -10,8 +10,8 @@ from click.testing import CliRunner
 
 from ascstack import DesignError
 from ascstack.cli import main
-from ascstack.gds import GdsError, extents, pins
-from ascstack.magic import Layout
+from ascstack.layout.gds import GdsError, extents, pins
+from ascstack.layout.magic import Layout
 from ascstack.prim import ring
 from helpers import written
 

@@ -7,9 +7,10 @@ import klayout.db as db
 import pytest
 from click.testing import CliRunner
 
-from ascstack import DesignError, extblock, magic
+from ascstack import DesignError
+from ascstack.layout import extblock, magic
 from ascstack.cli import main
-from ascstack.gds import GdsError, pins
+from ascstack.layout.gds import GdsError, pins
 from ascstack.prim import rppd
 from helpers import written
 

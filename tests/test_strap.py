@@ -4,7 +4,7 @@ from click.testing import CliRunner
 from ascstack import DesignError
 from ascstack.cli import main
 from ascstack.currents import Conductor, check
-from ascstack.gds import GdsError, pins
+from ascstack.layout.gds import GdsError, pins
 from ascstack.prim import strap
 from helpers import invoke, written
 

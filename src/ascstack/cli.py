@@ -7,8 +7,8 @@ from pathlib import Path
 import click
 
 from ascstack import KIT, DesignError
-from ascstack.gds import GdsError, drawn_area
-from ascstack.magic import MagicError
+from ascstack.layout.gds import GdsError, drawn_area
+from ascstack.layout.magic import MagicError
 from ascstack.values import length_nm
 
 
@@ -75,7 +75,8 @@ def prim():
 def cascode(wcs, wcg, fingers, length, shared_diff, name, kit, build, report):
     """A stacked CS/CG pair of sg13_hv_nmos."""
     from ascstack.prim import cascode as generator
-    from ascstack import magic, netlist
+    from ascstack import netlist
+    from ascstack.layout import magic
 
     try:
         _check_kit(kit)
@@ -237,7 +238,7 @@ def ring(inner, kind, name, kit, build, report):
 @click.option("--report", is_flag=True, help="print each conductor against the current it may carry")
 def strap(current, layer, length, top, name, kit, build, report):
     """A straight strap at the least width for its current."""
-    from ascstack.gds import GdsError
+    from ascstack.layout.gds import GdsError
     from ascstack.prim import strap as generator
     from ascstack.values import current_a
 
@@ -330,7 +331,7 @@ def drive(weights, modes, kit, build, **design):
 def _design_options(drain_load, cg_bypass, replica_fingers, shares, low_step, on_step, gate_resistance,
                     load_shunt, pin_admittance, input_units, full_trim):
     """The design options of block drive as tile.plan takes them, each None when not given."""
-    from ascstack.block import drive as tile
+    from ascstack.design import match
     from ascstack.prim import cmim, rppd
 
     def ohms(text, option):
@@ -340,7 +341,7 @@ def _design_options(drain_load, cg_bypass, replica_fingers, shares, low_step, on
             raise DesignError(f"{option}: {error}") from None
 
     farads = None if cg_bypass is None else cmim.capacitance_f(cg_bypass, "--cg-bypass")
-    pin = None if pin_admittance is None else tile.parse_admittance(pin_admittance)
+    pin = None if pin_admittance is None else match.parse_admittance(pin_admittance)
     return dict(drain_load=ohms(drain_load, "--drain-load"), cg_bypass=farads, replica_fingers=replica_fingers,
                 shares_text=shares, low_step=low_step, on_step=on_step,
                 gate_resistance=ohms(gate_resistance, "--gate-resistance"),

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from numbers import Integral, Real
 
 from ascstack import DesignError
-from ascstack.rules import GRID_NM, nm
+from ascstack.layout.rules import GRID_NM, nm
 from ascstack.values import current_a
 
 SOURCE = "SG13G2 Process Specification, section 2.15"

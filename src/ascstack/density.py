@@ -17,9 +17,9 @@ import click
 import klayout.db as db
 
 from ascstack import KIT, DesignError
-from ascstack.gds import GdsError, drawn_area
+from ascstack.layout.gds import GdsError, drawn_area
 from ascstack.prim import cascode
-from ascstack.rules import GRID_NM, nm, rated_length_nm
+from ascstack.layout.rules import GRID_NM, nm, rated_length_nm
 from ascstack.values import um
 
 LIBRARY = "SG13_dev"

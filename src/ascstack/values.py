@@ -3,7 +3,7 @@
 import re
 
 from ascstack import DesignError
-from ascstack.rules import GRID_NM
+from ascstack.layout.rules import GRID_NM
 
 _SCALE_NM = {"n": 1, "nm": 1, "u": 1000, "um": 1000}
 _LENGTH = re.compile(r"^\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([a-zA-Z]*)\s*$")

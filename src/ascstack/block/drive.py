@@ -3,13 +3,13 @@
 import cmath
 import json
 import math
-import re
 from pathlib import Path
 from types import SimpleNamespace
 
 from ascstack import DesignError, modes as mode_table, netlist
+from ascstack.design import match
 from ascstack.design.bias import I_REF, MODE_NAMES, RPPD_DW, RPPD_END, Bias, square_cmim
-from ascstack.rules import RATED_LENGTH
+from ascstack.layout.rules import RATED_LENGTH
 from ascstack.prim import array as array_generator
 from ascstack.sim import sparams
 from ascstack.sim.balun import BALUN
@@ -48,18 +48,6 @@ def parse_shares(text):
             raise DesignError(f"--shares: {name}={value} must lie above 0 and at most 1")
         shares[name] = share
     return shares
-
-
-ADMITTANCE = re.compile(r"^\s*([+-]?\d+(?:\.\d*)?(?:e[+-]?\d+)?)\s*([+-])\s*j\s*(\d+(?:\.\d*)?(?:e[+-]?\d+)?)\s*$", re.I)
-
-
-def parse_admittance(text):
-    """A pin admittance from 'G+jB' in mS, e.g. 0.915+j13.998, as a complex in S."""
-    found = ADMITTANCE.match(str(text))
-    if not found:
-        raise DesignError(f"--pin-admittance '{text}' is not G+jB in mS, e.g. 0.915+j13.998")
-    real, sign, imaginary = found.groups()
-    return complex(float(real), float(imaginary) * (1 if sign == "+" else -1)) * 1e-3
 
 
 def plan(weights_text, modes_text, drain_load=None, cg_bypass=None, replica_fingers=None, shares_text=None,
@@ -335,7 +323,6 @@ def matches(bias):
     A load shunt sits across the load, so the output match is sized for the
     two in parallel and the drain keeps its load.
     """
-    from ascstack.design import match
     r_load = match.LOAD_R
     if bias.load_shunt is not None:
         r_load = r_load * bias.load_shunt / (r_load + bias.load_shunt)

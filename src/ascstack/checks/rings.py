@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ascstack.rules import RULES
+from ascstack.layout.rules import RULES
 
 # GDS layer and datatype of each drawing layer, from the SG13G2 Layout Rules,
 # section 2, which the kit's KLayout layer properties repeat

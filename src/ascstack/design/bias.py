@@ -10,7 +10,7 @@ import math
 from dataclasses import dataclass, field
 
 from ascstack import DesignError
-from ascstack.rules import RATED_LENGTH
+from ascstack.layout.rules import RATED_LENGTH
 
 UM = 1e-6
 

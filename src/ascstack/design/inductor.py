@@ -12,7 +12,7 @@ import re
 from dataclasses import dataclass
 
 from ascstack import DesignError
-from ascstack.rules import RULES
+from ascstack.layout.rules import RULES
 
 MU0 = 4e-7 * math.pi
 FREQUENCY = 2.45e9

@@ -10,6 +10,7 @@ are then fitted to the solved inductances.
 import argparse
 import cmath
 import math
+import re
 from dataclasses import dataclass
 
 import sympy
@@ -120,6 +121,18 @@ class OutputMatch:
     def series_cmim(self):
         """Square cap_cmim of c_series at cap_typ, on the 5 nm grid."""
         return square_cmim(self.c_series)
+
+
+ADMITTANCE = re.compile(r"^\s*([+-]?\d+(?:\.\d*)?(?:e[+-]?\d+)?)\s*([+-])\s*j\s*(\d+(?:\.\d*)?(?:e[+-]?\d+)?)\s*$", re.I)
+
+
+def parse_admittance(text):
+    """A pin admittance from 'G+jB' in mS, e.g. 0.915+j13.998, as a complex in S."""
+    found = ADMITTANCE.match(str(text))
+    if not found:
+        raise DesignError(f"--pin-admittance '{text}' is not G+jB in mS, e.g. 0.915+j13.998")
+    real, sign, imaginary = found.groups()
+    return complex(float(real), float(imaginary) * (1 if sign == "+" else -1)) * 1e-3
 
 
 def output_match(drain_admittance=DRAIN_ADMITTANCE, choke=None, r_load=LOAD_R, r_drain=DRAIN_R,
@@ -304,7 +317,6 @@ def main(argv=None):
 
     pin = PIN_ADMITTANCE
     if options.pin_admittance is not None:
-        from ascstack.block.drive import parse_admittance
         try:
             pin = parse_admittance(options.pin_admittance)
         except DesignError as error:

@@ -10,9 +10,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ascstack import DesignError, magic, netlist
+from ascstack import DesignError, netlist
+from ascstack.layout import magic
 from ascstack.prim import cascode, ring
-from ascstack.rules import GRID_NM
+from ascstack.layout.rules import GRID_NM
 
 CELLS = 3
 

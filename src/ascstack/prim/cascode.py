@@ -11,8 +11,8 @@ its own.
 from dataclasses import dataclass
 
 from ascstack import DesignError
-from ascstack.magic import Layout
-from ascstack.rules import GRID_NM, RULES, nm, rated_length_nm
+from ascstack.layout.magic import Layout
+from ascstack.layout.rules import GRID_NM, RULES, nm, rated_length_nm
 
 DEVICE = "sg13_hv_nmos"
 

@@ -12,9 +12,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ascstack import DesignError, magic, netlist
+from ascstack import DesignError, netlist
+from ascstack.layout import magic
 from ascstack.design.bias import CMIM_AREA, CMIM_PERIMETER, Cmim
-from ascstack.rules import GRID_NM, RULES, nm
+from ascstack.layout.rules import GRID_NM, RULES, nm
 
 DEVICE = "cap_cmim"
 

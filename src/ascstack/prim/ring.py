@@ -14,9 +14,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ascstack import DesignError, gds, magic, netlist
+from ascstack import DesignError, netlist
+from ascstack.layout import gds, magic
 from ascstack.prim.cascode import tap_width
-from ascstack.rules import GRID_NM, nm
+from ascstack.layout.rules import GRID_NM, nm
 
 KINDS = {
     # kind: (tap, contact, port)

@@ -11,11 +11,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ascstack import DesignError, extblock, magic, netlist
+from ascstack import DesignError, netlist
+from ascstack.layout import extblock, magic
 from ascstack.design.bias import RPPD_END, rppd_length, rppd_ohms
-from ascstack.gds import GdsError
+from ascstack.layout.gds import GdsError
 from ascstack.prim.cascode import tap_width
-from ascstack.rules import GRID_NM, RULES, nm
+from ascstack.layout.rules import GRID_NM, RULES, nm
 
 _VALUE = re.compile(r"^\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([a-zA-Z]*)\s*$")
 _SCALE = {"": 1.0, "k": 1e3, "meg": 1e6}

@@ -8,10 +8,11 @@ top one, and each cut level gets the least cut count for the current.
 from dataclasses import dataclass
 from pathlib import Path
 
-from ascstack import DesignError, currents, magic, netlist
-from ascstack.gds import GdsError, _read, pins
-from ascstack.magic import Layout
-from ascstack.rules import GRID_NM, RULES, nm
+from ascstack import DesignError, currents, netlist
+from ascstack.layout import magic
+from ascstack.layout.gds import GdsError, _read, pins
+from ascstack.layout.magic import Layout
+from ascstack.layout.rules import GRID_NM, RULES, nm
 
 # Magic layer of each metal and cut
 MAGIC = {

@@ -8,8 +8,8 @@ Rppd.d, and write the GDS back in place.
 
 import sys
 
-from ascstack.gds import GdsError, _read
-from ascstack.rules import nm
+from ascstack.layout.gds import GdsError, _read
+from ascstack.layout.rules import nm
 
 # drawing layers of the kit's layer map
 ACTIV, GATPOLY, PSD, SALBLOCK, POLYRES, EXTBLOCK = (1, 0), (5, 0), (14, 0), (28, 0), (128, 0), (111, 0)
@@ -76,7 +76,7 @@ def bare(path, cell):
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     if len(arguments) < 2 or len(arguments) % 2:
-        print("usage: python -m ascstack.extblock GDS CELL [GDS CELL ...]", file=sys.stderr)
+        print("usage: python -m ascstack.layout.extblock GDS CELL [GDS CELL ...]", file=sys.stderr)
         return 2
     failed = False
     for path, cell in zip(arguments[::2], arguments[1::2]):
