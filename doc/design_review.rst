@@ -601,3 +601,120 @@ Three cases came out.
      - None. The rail stays under 3.3 V at every corner and crossing.
      - The stress bench and the op bench's ``dc_terminal_max``, which list the trim's devices like
        every other hv device.
+
+Review of the layout plan
+=========================
+
+The plan's layout of the driver (three placed cells, the folded array, the capacitors over the
+devices, probes and rc extraction, the layout faults and the margins after extraction) was read
+against the specification and the schematic of that time, before the crossings study. Five
+faults came out, and each was checked against the project's own figures before the plan was
+fixed. Two stand in a narrower form than first reported. The halved-CG fault was caught on the
+schematic with more to spare than the plan's estimate, so what stands of L-3 is the risk that
+extraction takes the catch away. The power-up ratio comes from the voltage across the reference
+resistor and not from a device vector, so what stands of L-4 is that the decks' device probes
+void a run on an extracted netlist. Where a finding quotes a margin that the crossings mend has
+since moved, the row gives the figure of the crossings study's chosen point (Crossings of the operating range).
+
+The layout of build step 7 lands in three parts, and the top cell follows them:
+
+* Part 1 draws the folded cell array of one side in its ptap ring, with conductors sized for
+  every mode, the closed-ring rule narrowed to the array, the ring faults and the array signed
+  off alone, and splits the schematic into placed cells (the ``drive_side`` subcircuit).
+* Part 2 draws the side cell ``drive_side`` with its capacitors, signs it off alone and runs its
+  extracted netlist inside the schematic driver.
+* Part 3 draws the MOS primitive and the bias cell, and runs the extracted bias inside the
+  driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 30 7 24 25
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-1
+     - Re-sizing the on-tile series capacitor for the extracted drain capacitance costs more gain
+       than the detuning does.
+     - The drain node has a Q of about 1, so 50 fF left untuned costs 0.008 dB. Cancelling it with
+       the series capacitor (3.14 to 3.66 pF) moves the drain load to 56 ohm and costs 0.15 dB, and
+       0.27 dB for 100 fF. The larger plate also changes the strap it was sized from. The review
+       set this against 0.51 dB of S21 margin at slow. At the chosen point S21 reads 10.27 dB at
+       slow against at least 10 dB, so a re-sized capacitor would take all of the 0.27 dB left.
+     - medium
+     - The match is solved again only where the untuned loss exceeds 0.05 dB, with the series
+       capacitor held and the off-tile shunt inductor taking up the added capacitance (5.93 nH to
+       about 5.54 nH for 50 fF), so nothing is redrawn.
+     - Not run yet. The admittance bench on the extracted side inside the schematic driver, with
+       the loss of the untuned match printed next to it, build step 7, part 2.
+   * - L-2
+     - Landing the top cell with rows that the extracted driver misses turns a row met on the
+       schematic into a miss.
+     - The review named margins of 55 mdB of spread at slow, 46 mV on the fast CG drain-source
+       peak and 0.16 dB of span at fast, against strap capacitance and gate-bus resistance. At the
+       chosen point the least margins are a spread of 1.628 dB at ff_hot_high against at most
+       2 dB, a fast CG drain-source peak of 3.291 V against at most 3.3 V (9 mV), a span of
+       4.157 dB at ss_cold against at least 4 dB, and S21 of 10.27 dB at slow against at least
+       10 dB.
+     - high
+     - The side cell is extracted and simulated inside the otherwise schematic driver first. Every
+       row is closed on a full local extraction before the top cell and its benches land. A row
+       that the extracted driver misses is mended with the levers of the plan's large-signal
+       section, and is listed only after three recorded attempts cannot close it.
+     - Not run yet. The extracted side inside the schematic driver at typ, slow, fast and the three
+       crossings held as corners (``ascstack sim drive`` with the extracted side), build step 7,
+       part 2. The extracted bias inside the driver, part 3. Then every row closed on a full local
+       extraction (``ascstack sim drive --extracted``) before the top cell lands.
+   * - L-3
+     - The halved-CG catch can be lost after extraction.
+     - On the schematic before the crossings study the faulty copy read 3.327 V at fast against
+       the 3.3 V row and the good design 3.254 V, so the catch stood 27 mV over the limit. The
+       span grows under the fault (by 0.92 to 1.09 dB), so the span row cannot catch it, and
+       extraction moves the fast CG peak. The good design now reads 3.291 V at fast, and the
+       faulty copy has not been run again on the chosen point (The drive tile, The
+       halved-CG fault).
+     - medium
+     - The catch is shown again on the extracted netlist, and a lost catch is listed under its
+       own name with the figures. No entry is made against the span while the run shows it moving
+       the passing way, and codes are never chosen for the fault.
+     - Not run yet. The ``halve_cg_largest`` entry on the extracted driver, with the change in CG
+       Vds, span and full-mode OCP1dB printed at every corner, build step 7, part 3.
+   * - L-4
+     - Device probes void runs on the extracted netlist, so a fault could be caught through a run
+       that cannot be read.
+     - The power-up, op and stress decks save ``@n.xdut...[ids]`` vectors of named devices, which
+       signoff renumbers in an extracted netlist, so the good design's run errors. The start-up
+       fault deletes the nets that a replay of its devices would need. On the schematic that fault
+       is already caught through a missing figure at ss_cold, where the held case printed no ratio
+       and signoff named the missing value (Crossings of the operating range, Power-up).
+     - medium
+     - No deck saves or measures a device vector on the extracted netlist. Device figures come from
+       replaying the device's terminal voltages on one device of the same size. The start-up fault
+       opens the kick device's drain instead of deleting the branch, so the row fails through its
+       figure.
+     - Not run yet. The replay of terminal voltages in place of device vectors, which also closes
+       the stress bench's parked-current reading (``plan:drive:stress_parked_current`` in
+       the pending list), with the benches run on the extracted side without an ngspice error,
+       build step 7, part 2. The start-up fault that opens the kick device's drain, with its run
+       printing a ``power_up_ratio`` under 0.95, part 3.
+   * - L-5
+     - The faults line of the time budget was too low for the extraction slowdown that the plan
+       itself assumes.
+     - At a slowdown S of 2.4, pcomp and stress went from 6.7 to 16 minutes and the 6.4 minutes
+       of faults to 15.3. The layout faults add at least one DRC, LVS and extraction pass, so the
+       total reached 60.3 minutes. The crossings study has since held three more corners, and the
+       clean-clone run on 2 cores took 33.4 minutes on the schematic, 13.1 of them in the driver's
+       spec check and 14.5 in its faults. At S = 2.4 those two lines come to about 31 and 35
+       minutes, and the whole run passes 60 (CI time budget).
+     - medium
+     - The faults line is S times the schematic's fault time plus one DRC, LVS and extraction pass
+       (20 minutes and 53 in total at three corners). Where the measured S is over 2.4 the pcomp
+       bench is shortened first, and nothing is added while the total is over 50 minutes. At six
+       corners the benches must be shortened, or fewer rows held at the crossing corners, before
+       every bench runs on the extracted netlist.
+     - The clean-clone run of ``.ci/run`` timed on 2 cores and entered in the CI time budget, build
+       step 7, part 1. The slowdown S of each bench on the extracted side on 2 cores, part 2. The
+       run is timed again whenever a cell, bench or fault lands.
