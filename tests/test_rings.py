@@ -26,6 +26,7 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(top)
+        self.cores = 0
 
     def add(self, cell, name, shapes):
         cell.shapes(self.layout.layer(*rings.LAYERS[name])).insert(shapes)
@@ -33,16 +34,27 @@ class Drawing:
     def cell(self, name):
         return self.layout.create_cell(name)
 
-    def place(self, child, x, y, rotation=0, mirror=False):
+    def core(self):
+        self.cores += 1
+        return self.cell(f"core_{self.cores}")
+
+    def place(self, child, x, y, rotation=0, mirror=False, parent=None):
         transform = db.Trans(rotation, mirror, x, y)
-        self.top.insert(db.CellInstArray(child.cell_index(), transform))
+        (parent or self.top).insert(db.CellInstArray(child.cell_index(), transform))
 
     def write(self, path):
         self.layout.write(str(path))
         return path
 
 
-def array(drawing, cell, x=0, y=0, fingers=12, width=4000, ties=True, oxide=True):
+def array(drawing, parent, x=0, y=0, fingers=12, width=4000, ties=True, oxide=True):
+    """A new core_ cell placed in parent. Returns the box of strip and ties."""
+    cell = drawing.core()
+    drawing.place(cell, 0, 0, parent=parent)
+    return strip(drawing, cell, x, y, fingers, width, ties, oxide)
+
+
+def strip(drawing, cell, x=0, y=0, fingers=12, width=4000, ties=True, oxide=True):
     """Gates across one n+ strip, with a ptap tie at each end. Returns the box of strip and ties."""
     length = 2 * 340 + fingers * 600 + (fingers - 1) * 380
     drawing.add(cell, "Activ", db.Box(x, y, x + length, y + width))
@@ -112,8 +124,8 @@ def around(box, space=500):
     return box.enlarged(space, space + 450)
 
 
-def check(path, cell=None):
-    return rings.check(str(path), cell)
+def check(path, cell=None, array_cells=rings.ARRAY_CELLS):
+    return rings.check(str(path), cell, array_cells)
 
 
 # closed rings
@@ -123,7 +135,7 @@ def test_closed_ring_passes(tmp_path):
     ring(drawing, drawing.top, around(array(drawing, drawing.top)))
     passed, message = check(drawing.write(tmp_path / "a.gds"))
     assert passed, message
-    assert message == "12 hv gates inside 1 closed ptap ring"
+    assert message == "12 hv gates of core_1 inside 1 closed ptap ring"
 
 
 def test_ring_touching_end_ties_passes(tmp_path):
@@ -153,7 +165,7 @@ def test_two_arrays_in_one_ring_pass(tmp_path, bridged):
             drawing.add(drawing.top, "Cont", db.Box(middle - CUT // 2, bottom, middle + CUT // 2, bottom + CUT))
     passed, message = check(drawing.write(tmp_path / "a.gds"))
     assert passed, message
-    assert message == "24 hv gates inside 1 closed ptap ring"
+    assert message == "24 hv gates of core_1, core_2 inside 1 closed ptap ring"
 
 
 def test_wide_ring_passes(tmp_path):
@@ -281,7 +293,7 @@ def test_two_arrays_both_ringed_pass(tmp_path):
     for x in (0, 30000):
         ring(drawing, drawing.top, around(array(drawing, drawing.top, x=x)))
     passed, message = check(drawing.write(tmp_path / "a.gds"))
-    assert passed and message == "24 hv gates inside 2 closed ptap rings"
+    assert passed and message == "24 hv gates of core_1, core_2 inside 2 closed ptap rings"
 
 
 def test_nested_rings_pass_when_the_outer_one_is_good(tmp_path):
@@ -291,7 +303,7 @@ def test_nested_rings_pass_when_the_outer_one_is_good(tmp_path):
     ring(drawing, drawing.top, hole.enlarged(2000, 2000))
     passed, message = check(drawing.write(tmp_path / "a.gds"))
     assert passed, message
-    assert message == "12 hv gates inside 1 closed ptap ring"
+    assert message == "12 hv gates of core_1 inside 1 closed ptap ring"
 
 
 # hierarchy
@@ -348,20 +360,226 @@ def test_cell_option(tmp_path):
         check(path, "nothere")
 
 
+# which gates count
+
+def hv_pmos(drawing, cell, x, y, fingers=4, width=2000):
+    """hv PMOS gates on a pSD strip in NWell, with no ring."""
+    length = 2 * 340 + fingers * 600 + (fingers - 1) * 380
+    box = db.Box(x, y, x + length, y + width)
+    drawing.add(cell, "Activ", box)
+    drawing.add(cell, "pSD", box.enlarged(PSD_OVER, PSD_OVER))
+    drawing.add(cell, "NWell", box.enlarged(1000, 1000))
+    drawing.add(cell, "ThickGateOx", box.enlarged(1200, 1200))
+    for index in range(fingers):
+        left = x + 340 + index * 980
+        drawing.add(cell, "GatPoly", db.Box(left, y - 180, left + 600, y + width + 180))
+
+
+@pytest.mark.parametrize("where", ["top", "bias"])
+def test_hv_pmos_outside_ring_passes(tmp_path, where):
+    drawing = Drawing()
+    ring(drawing, drawing.top, around(array(drawing, drawing.top)))
+    cell = drawing.top if where == "top" else drawing.cell("bias")
+    hv_pmos(drawing, cell, 0, 20000)
+    if where == "bias":
+        drawing.place(cell, 0, 0, rotation=2, mirror=True)
+    path = drawing.write(tmp_path / "a.gds")
+    passed, message = check(path)
+    assert passed and message == "12 hv gates of core_1 inside 1 closed ptap ring", message
+    # taken whole, the layout shows the PMOS outside the ring
+    passed, message = check(path, array_cells=["*"])
+    assert not passed and "4 of 16 hv gates lie in no closed ptap ring" in message
+
+
+def test_hv_nmos_outside_array_cell_passes(tmp_path):
+    drawing = Drawing()
+    ring(drawing, drawing.top, around(array(drawing, drawing.top)))
+    strip(drawing, drawing.top, x=30000)
+    passed, message = check(drawing.write(tmp_path / "a.gds"))
+    assert passed and message == "12 hv gates of core_1 inside 1 closed ptap ring", message
+
+
+@pytest.mark.parametrize("rotation, mirror", [(0, True), (2, True), (1, True), (3, False)])
+def test_mirrored_placements_inside_one_ring_pass(tmp_path, rotation, mirror):
+    drawing = Drawing()
+    cell = drawing.core()
+    box = strip(drawing, cell)
+    turned = db.Trans(rotation, mirror, 0, 0) * box
+    second = db.Trans(rotation, mirror, box.right + 2000 - turned.left, box.bottom - turned.bottom)
+    for each in (db.Trans(), second):
+        drawing.top.insert(db.CellInstArray(cell.cell_index(), each))
+    ring(drawing, drawing.top, around(box + second * box))
+    passed, message = check(drawing.write(tmp_path / "a.gds"))
+    assert passed, message
+    assert message == "24 hv gates of core_1 (2 placements) inside 1 closed ptap ring"
+
+
+@pytest.mark.parametrize("loose", [0, 1])
+def test_one_mirrored_placement_outside_ring_fails(tmp_path, loose):
+    drawing = Drawing()
+    cell = drawing.core()
+    box = strip(drawing, cell)
+    places = [db.Trans(0, True, 0, 0), db.Trans(2, False, 0, 30000)]
+    for each in places:
+        drawing.top.insert(db.CellInstArray(cell.cell_index(), each))
+    ring(drawing, drawing.top, around(places[1 - loose] * box))
+    passed, message = check(drawing.write(tmp_path / "a.gds"))
+    assert not passed
+    first = ["0.640, -2.000", "-11.420, 28.000"][loose]
+    assert f"12 of 24 hv gates lie in no closed ptap ring (first near {first} um)" in message
+
+
+@pytest.mark.parametrize("pitch, passes", [(0, True), (30000, False)])
+def test_instance_array(tmp_path, pitch, passes):
+    drawing = Drawing()
+    cell = drawing.core()
+    box = strip(drawing, cell)
+    # two columns, the second on top of the first at a pitch of 0
+    drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, True, 0, 0),
+                                        db.Vector(pitch, 0), db.Vector(0, 0), 2, 1))
+    ring(drawing, drawing.top, around(db.Trans(0, True, 0, 0) * box))
+    passed, message = check(drawing.write(tmp_path / "a.gds"))
+    assert passed == passes, message
+    if not passes:
+        assert "12 of 24 hv gates lie in no closed ptap ring" in message
+
+
+@pytest.mark.parametrize("ringed", [True, False])
+def test_nested_placement(tmp_path, ringed):
+    drawing = Drawing()
+    side = drawing.cell("side")
+    cell = drawing.core()
+    box = strip(drawing, cell)
+    inner = db.Trans(1, True, 3000, 0)
+    outer = db.Trans(2, True, 50000, 0)
+    side.insert(db.CellInstArray(cell.cell_index(), inner))
+    drawing.top.insert(db.CellInstArray(side.cell_index(), outer))
+    if ringed:
+        ring(drawing, side, around(inner * box))
+    else:
+        ring(drawing, drawing.top, around(outer * inner * box).moved(0, 60000))
+    passed, message = check(drawing.write(tmp_path / "a.gds"))
+    if ringed:
+        assert passed and message == "12 hv gates of core_1 inside 1 closed ptap ring", message
+    else:
+        assert not passed and "12 of 12 hv gates lie in no closed ptap ring" in message
+
+
+# array cell option
+
+def named(drawing, name, x=0, ringed=True):
+    cell = drawing.cell(name)
+    drawing.place(cell, 0, 0)
+    box = strip(drawing, cell, x=x)
+    if ringed:
+        ring(drawing, drawing.top, around(box))
+    return box
+
+
+def test_array_cell_option(tmp_path):
+    drawing = Drawing()
+    named(drawing, "strip_a")
+    path = drawing.write(tmp_path / "a.gds")
+    assert check(path) == (False, "no array cell (core_*) in cell top")
+    for patterns in (["strip_a"], ["str*"], ["nothere", "strip_?"]):
+        passed, message = check(path, array_cells=patterns)
+        assert passed and message == "12 hv gates of strip_a inside 1 closed ptap ring", (patterns, message)
+    assert check(path, array_cells="strip_a")[0]
+    # names are matched whole and with case
+    assert check(path, array_cells=["strip"]) == (False, "no array cell (strip) in cell top")
+    assert not check(path, array_cells=["STRIP_A"])[0]
+    assert not check(path, array_cells=[])[0]
+
+
+@pytest.mark.parametrize("ringed", ["strip_a", "strip_b"])
+def test_array_cell_option_picks_the_cell(tmp_path, ringed):
+    drawing = Drawing()
+    for name, x in (("strip_a", 0), ("strip_b", 30000)):
+        named(drawing, name, x, ringed=name == ringed)
+    path = drawing.write(tmp_path / "a.gds")
+    for name in ("strip_a", "strip_b"):
+        passed, message = check(path, array_cells=[name])
+        assert passed == (name == ringed), (name, message)
+    passed, message = check(path, array_cells=["strip_a", "strip_b"])
+    assert not passed and "12 of 24 hv gates lie in no closed ptap ring" in message
+
+
+def test_array_cell_option_on_the_command_line(tmp_path, capsys):
+    drawing = Drawing()
+    named(drawing, "strip_a")
+    named(drawing, "strip_b", x=30000, ringed=False)
+    path = drawing.write(tmp_path / "a.gds")
+
+    assert rings.main([str(path)]) == 1
+    assert capsys.readouterr().out == f"{path}: FAIL, no array cell (core_*) in cell top\n"
+    assert rings.main([str(path), "--array-cell", "strip_a"]) == 0
+    assert capsys.readouterr().out == f"{path}: pass, 12 hv gates of strip_a inside 1 closed ptap ring\n"
+    for option in (["--array-cell", "strip_a,strip_b"], ["--array-cell", "strip_a", "--array-cell", "strip_b"]):
+        assert rings.main([str(path), *option]) == 1
+        assert "12 of 24 hv gates lie in no closed ptap ring" in capsys.readouterr().out
+    with pytest.raises(SystemExit) as stop:
+        rings.main([str(path), "--array-cell", " , "])
+    assert stop.value.code == 2
+
+
 # unreadable or unfit input
 
-def test_no_hv_gate_is_no_array(tmp_path):
+def test_array_cell_without_hv_gate_fails(tmp_path):
     drawing = Drawing()
     ring(drawing, drawing.top, around(array(drawing, drawing.top, oxide=False)))
     passed, message = check(drawing.write(tmp_path / "a.gds"))
     assert not passed
-    assert message == "no array found (no GatPoly over Activ under ThickGateOx in cell top)"
+    assert message == "array cell core_1 holds no hv gate (GatPoly over Activ under ThickGateOx)"
+
+
+@pytest.mark.parametrize("bare", [0, 1])
+def test_one_of_two_array_cells_without_hv_gate_fails(tmp_path, bare):
+    drawing = Drawing()
+    for index, x in enumerate((0, 30000)):
+        ring(drawing, drawing.top, around(array(drawing, drawing.top, x=x, oxide=index != bare)))
+    passed, message = check(drawing.write(tmp_path / "a.gds"))
+    assert not passed
+    assert message == f"array cell core_{bare + 1} holds no hv gate (GatPoly over Activ under ThickGateOx)"
+
+
+def test_placement_outside_the_oxide_fails(tmp_path):
+    # the oxide is drawn in the top over one of two placements of the same array cell
+    drawing = Drawing()
+    cell = drawing.core()
+    box = strip(drawing, cell, oxide=False)
+    for x in (0, 30000):
+        drawing.place(cell, x, 0)
+        ring(drawing, drawing.top, around(box.moved(x, 0)))
+    drawing.add(drawing.top, "ThickGateOx", box.enlarged(270, 450))
+    passed, message = check(drawing.write(tmp_path / "a.gds"))
+    assert not passed
+    assert message == "1 of 2 placements of array cell core_1 hold no hv gate"
+
+
+def test_oxide_drawn_over_the_placement_counts(tmp_path):
+    drawing = Drawing()
+    box = array(drawing, drawing.top, oxide=False)
+    drawing.add(drawing.top, "ThickGateOx", box.enlarged(270, 450))
+    ring(drawing, drawing.top, around(box))
+    passed, message = check(drawing.write(tmp_path / "a.gds"))
+    assert passed and message == "12 hv gates of core_1 inside 1 closed ptap ring", message
 
 
 def test_empty_cell_is_no_array(tmp_path):
     drawing = Drawing()
     passed, message = check(drawing.write(tmp_path / "a.gds"))
-    assert not passed and message.startswith("no array found")
+    assert not passed and message == "no array cell (core_*) in cell top"
+
+
+def test_ringed_gates_without_array_cell_fail(tmp_path):
+    drawing = Drawing()
+    ring(drawing, drawing.top, around(strip(drawing, drawing.top)))
+    # an array cell that is not placed below the checked cell does not count
+    strip(drawing, drawing.cell("core_loose"))
+    path = drawing.write(tmp_path / "a.gds")
+    passed, message = check(path, "top")
+    assert not passed and message == "no array cell (core_*) in cell top"
+    assert not check(path, "core_loose")[0]
 
 
 def garbled(tmp_path):
@@ -403,7 +621,7 @@ def test_command_line(tmp_path, capsys):
     bad_path = bad.write(tmp_path / "bad.gds")
 
     assert rings.main([str(good_path)]) == 0
-    assert capsys.readouterr().out == f"{good_path}: pass, 12 hv gates inside 1 closed ptap ring\n"
+    assert capsys.readouterr().out == f"{good_path}: pass, 12 hv gates of core_1 inside 1 closed ptap ring\n"
 
     for order in ([good_path, bad_path], [bad_path, good_path]):
         assert rings.main([str(path) for path in order]) == 1
@@ -418,7 +636,7 @@ def test_command_line(tmp_path, capsys):
 
 
 def test_crash_is_a_failure(tmp_path, monkeypatch, capsys):
-    def broken(path, cell=None):
+    def broken(path, cell=None, array_cells=rings.ARRAY_CELLS):
         raise ZeroDivisionError("division by zero")
 
     monkeypatch.setattr(rings, "check", broken)
@@ -499,6 +717,8 @@ def cascode_10f(tmp_path_factory):
 
 def test_cascode_end_ties_are_no_ring(cascode_10f):
     passed, message = check(cascode_10f)
+    assert not passed and message == "no array cell (core_*) in cell cascode_10f"
+    passed, message = check(cascode_10f, array_cells=["cascode_10f"])
     assert not passed
     assert message == "20 of 20 hv gates lie in no closed ptap ring (first near 0.640, 2.000 um)"
 
@@ -514,6 +734,6 @@ def test_cascode_inside_a_drawn_ring_passes(tmp_path, cascode_10f, space):
     activ = db.Region(cell.begin_shapes_rec(drawing.layout.layer(*rings.LAYERS["Activ"]))).bbox()
     hole = db.Box(activ.left - space, box.bottom - 500, activ.right + space, box.top + 500)
     ring(drawing, drawing.top, hole)
-    passed, message = check(drawing.write(tmp_path / "a.gds"), "top")
+    passed, message = check(drawing.write(tmp_path / "a.gds"), "top", ["cascode_10f"])
     assert passed, message
-    assert message == "20 hv gates inside 1 closed ptap ring"
+    assert message == "20 hv gates of cascode_10f inside 1 closed ptap ring"

@@ -1,14 +1,19 @@
 """The closed-ring rule for cell arrays, in KLayout Python.
 
-Every hv MOS gate of a cell (GatPoly over Activ under ThickGateOx, in the
-flattened layout) must lie in a hole of one merged ptap polygon, and in a hole
-of the Metal1 drawn over that same polygon. The ring must carry contacts under
-its strap on each of its four sides, and no part of it may lie further than
-LU.d1 from such a contact, measured inside the ring.
+The array is taken by its cells (core_* by default) in the GDS hierarchy.
+Every hv MOS gate of every placement of an array cell (its GatPoly over its
+Activ, under ThickGateOx) must lie in a hole of one merged ptap polygon, and in
+a hole of the Metal1 drawn over that same polygon. Ring shapes are taken flat
+from the whole checked cell, and hv gates outside array cells are not held to
+the rule. The ring must carry contacts under its strap on each of its four
+sides, and no part of it may lie further than LU.d1 from such a contact,
+measured inside the ring.
 """
 
 import argparse
 import sys
+from collections import Counter
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 import klayout.db as db
@@ -28,6 +33,8 @@ LAYERS = {
     "ThickGateOx": (44, 0),
     "PWell.block": (46, 21),
 }
+
+ARRAY_CELLS = ("core_*",)
 
 # Contact reach is grown in steps shorter than Act.b, so that it cannot jump
 # a legal Activ space or notch of the ring.
@@ -72,6 +79,59 @@ def flat(layout, top, name):
     if index is None:
         return db.Region()
     return db.Region(top.begin_shapes_rec(index))
+
+
+def placements(layout, top, globs):
+    """(cell, transformation into top) of every instance of a matching cell, top included."""
+    def matches(cell):
+        return any(fnmatchcase(cell.name, glob) for glob in globs)
+
+    found = []
+    if matches(top):
+        found.append((top, db.ICplxTrans()))
+    targets = [index for index in top.called_cells() if matches(layout.cell(index))]
+    if not targets:
+        return found
+    walk = top.begin_instances_rec()
+    walk.targets = targets
+    while not walk.at_end():
+        found.append((walk.inst_cell(), walk.trans() * walk.inst_trans()))
+        walk.next()
+    return found
+
+
+def array_gates(layout, top, globs, oxide):
+    """Merged hv gates of all array placements, in top's coordinates, and their cells."""
+    found = placements(layout, top, globs)
+    if not found:
+        return None, f"no array cell ({', '.join(globs)}) in cell {top.name}"
+
+    local = {}
+    gates = db.Region()
+    empty = Counter()
+    for cell, trans in found:
+        if cell.cell_index() not in local:
+            local[cell.cell_index()] = flat(layout, cell, "GatPoly") & flat(layout, cell, "Activ")
+        # the oxide may be drawn outside the array cell, so it comes from the flat top
+        placed = local[cell.cell_index()].transformed(trans) & oxide
+        if placed.is_empty():
+            empty[cell.name] += 1
+        gates += placed
+
+    if empty:
+        total = Counter(cell.name for cell, _ in found)
+        faults = []
+        for name in sorted(empty):
+            if empty[name] == total[name]:
+                faults.append(f"array cell {name} holds no hv gate (GatPoly over Activ under ThickGateOx)")
+            else:
+                faults.append(f"{empty[name]} of {total[name]} placements of array cell {name} hold no hv gate")
+        return None, "; ".join(faults)
+
+    counts = Counter(cell.name for cell, _ in found)
+    cells = ", ".join(name if count == 1 else f"{name} ({count} placements)"
+                      for name, count in sorted(counts.items()))
+    return gates.merged(), cells
 
 
 def holes(polygon):
@@ -122,16 +182,17 @@ def near(region, dbu):
     return f"{centre.x * dbu:.3f}, {centre.y * dbu:.3f} um"
 
 
-def check(path, cell=None):
+def check(path, cell=None, array_cells=ARRAY_CELLS):
     """Returns (passed, message) for one GDS. Unreadable input raises RingError."""
     layout, top = load(path, cell)
     dbu = layout.dbu
     layer = {name: flat(layout, top, name) for name in LAYERS}
 
-    gates = layer["GatPoly"] & layer["Activ"] & layer["ThickGateOx"]
-    gates = gates.merged()
-    if gates.is_empty():
-        return False, f"no array found (no GatPoly over Activ under ThickGateOx in cell {top.name})"
+    if isinstance(array_cells, str):
+        array_cells = (array_cells,)
+    gates, cells = array_gates(layout, top, tuple(array_cells), layer["ThickGateOx"])
+    if gates is None:
+        return False, cells
 
     ptap = (layer["Activ"] & layer["pSD"]) - layer["NWell"] - layer["nBuLay"] \
         - layer["PWell.block"] - layer["GatPoly"]
@@ -182,7 +243,7 @@ def check(path, cell=None):
     total = gates.count()
     if gates.interacting(passed).count() == total:
         plural = "s" if good_rings != 1 else ""
-        return True, f"{total} hv gates inside {good_rings} closed ptap ring{plural}"
+        return True, f"{total} hv gates of {cells} inside {good_rings} closed ptap ring{plural}"
 
     reasons = []
     loose = gates.not_interacting(ringed)
@@ -200,18 +261,31 @@ def check(path, cell=None):
     return False, "; ".join(reasons)
 
 
+def globs(values):
+    found = [word.strip() for value in values for word in value.split(",")]
+    return tuple(word for word in found if word)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m ascstack.checks.rings",
-        description="Check that every hv MOS gate sits inside a closed, contacted and strapped ptap ring.")
+        description="Check that every hv MOS gate of the array cells sits inside a closed, contacted "
+                    "and strapped ptap ring. A GDS whose checked cell holds no array cell fails.")
     parser.add_argument("gds", nargs="+", metavar="GDS")
     parser.add_argument("--cell", default=None, help="cell to check (default: the only top cell)")
+    parser.add_argument("--array-cell", action="append", default=[], metavar="GLOB",
+                        help="name pattern of the array cells, whose placements anywhere below the "
+                             "checked cell are held to the rule; repeat or separate with commas "
+                             f"(default: {','.join(ARRAY_CELLS)})")
     args = parser.parse_args(argv)
+    array_cells = globs(args.array_cell) if args.array_cell else ARRAY_CELLS
+    if not array_cells:
+        parser.error("--array-cell names no pattern")
 
     failed = 0
     for path in args.gds:
         try:
-            passed, message = check(path, args.cell)
+            passed, message = check(path, args.cell, array_cells)
         except RingError as error:
             passed, message = False, str(error)
         except Exception as error:  # a crash is a failure, never a pass
