@@ -5,6 +5,10 @@ total width, finger count and gate length, once in a row and once stacked, each
 at the least spacing that the layout rules allow, and the smaller arrangement
 counts. The kit side is measured bare and with a ptap1 tie at each end drawn
 like ours, and every area is the bounding box of all drawn layers.
+
+The driver's folded array is drawn the same way, one CS and one CG instance
+for each of its rows, the rows stacked at the least spacing and the whole
+inside a closed ptap ring at the clearances of our ring generator.
 """
 
 import os
@@ -18,7 +22,7 @@ import klayout.db as db
 
 from ascstack import KIT, DesignError
 from ascstack.layout.gds import GdsError, drawn_area
-from ascstack.prim import cascode
+from ascstack.prim import cascode, ring
 from ascstack.layout.rules import GRID_NM, nm, rated_length_nm
 from ascstack.values import um
 
@@ -46,13 +50,43 @@ ROWS = [
 
 ARRANGEMENTS = ("row", "stacked")
 
+# The driver's folded cell array, as its generator is to draw it
+ARRAY_NAME = "drive_array"
+ARRAY_ROWS = 7
+ARRAY_PAIRS = 8             # finger pairs a row
+ARRAY_FINGER_CS = 10000     # nm
+ARRAY_FINGER_CG = 14000     # nm
+ARRAY_LENGTH = 600          # nm
+
 
 class DensityError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Array:
+    name: str
+    rows: int
+    pairs: int          # finger pairs a row
+    finger_cs: int      # nm
+    finger_cg: int      # nm
+    length: int         # nm
+
+    @property
+    def row(self):
+        """One row of the array as a cascode cell."""
+        return cascode.Cascode(f"{self.name}_row", self.pairs * self.finger_cs, self.pairs * self.finger_cg,
+                               self.pairs, self.length, True)
+
+
+DRIVE_ARRAY = Array(ARRAY_NAME, ARRAY_ROWS, ARRAY_PAIRS, ARRAY_FINGER_CS, ARRAY_FINGER_CG, ARRAY_LENGTH)
+
+
 def command(cell):
     """The ascstack command that draws a row's cell."""
+    if isinstance(cell, Array):
+        return (f"{cell.rows} rows of {cell.pairs} finger pairs, CS {um(cell.finger_cs)} and CG "
+                f"{um(cell.finger_cg)} a finger, l {um(cell.length)}, in a ptap ring")
     words = ["ascstack prim cascode", f"--wcs {um(cell.wcs)}"]
     if cell.wcg != cell.wcs:
         words.append(f"--wcg {um(cell.wcg)}")
@@ -279,11 +313,170 @@ def box_area(cell):
     return box.width() * box.height()
 
 
+# Folded array
+
+def mirrored(layout, cell):
+    flipped = layout.create_cell(f"{cell.name}_mirrored")
+    flipped.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M0, 0, 0)))
+    return flipped
+
+
+def stack(layout, name, row, count):
+    """COUNT copies of a row cell stacked upward, every other one mirrored as
+    the array's rows are. Each gap is the least that Act.b, Gat.b, Gat.d and
+    M1.b allow between the rows' shapes. Returns the cell and the rules that
+    set the gaps."""
+    if count < 1:
+        raise DensityError(f"{name}: an array needs at least one row, not {count}")
+    top = layout.create_cell(name)
+    cells = (row, mirrored(layout, row))
+    gaps = [least_gap(layout, lower, upper, "stacked") for lower, upper in (cells, cells[::-1])]
+    bottom, rules = 0, set()
+    for index in range(count):
+        cell = cells[index % 2]
+        activ = region(layout, cell, ACTIV).bbox()
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(-activ.left, bottom - activ.bottom)))
+        gap, rule = gaps[index % 2]
+        bottom += activ.height() + gap
+        if index < count - 1:
+            rules.add(rule)
+    return top, sorted(rules)
+
+
+def masks(layout, cell):
+    """The masks that the ring keeps clear of, named as in our ring generator."""
+    activ = region(layout, cell, ACTIV)
+    poly = region(layout, cell, GATPOLY)
+    found = {
+        "Activ": activ,
+        "GatPoly": poly,
+        "Cont": region(layout, cell, CONT),
+        "Metal1": region(layout, cell, METAL1),
+        "N+Activ": activ - region(layout, cell, PSD),
+        "gate": activ & poly,
+    }
+    return {name: shapes for name, shapes in found.items() if not shapes.is_empty()}
+
+
+def ring_edges(layout, inner):
+    """Inner Activ edges (left, bottom, right, top) of a ptap ring round INNER.
+
+    The clearances are those of our ring generator: Act.b to Activ, pSD.d and
+    pSD.c1 to N+Activ, pSD.j1 and pSD.c1 to a gate, Gat.d to GatPoly, Cnt.e
+    to Cont and M1.b less the Cnt.c inset to Metal1.
+    """
+    extents = {}
+    for name, shapes in masks(layout, inner).items():
+        box = shapes.bbox()
+        extents[name] = (box.left, box.bottom, box.right, box.top)
+    if "Activ" not in extents:
+        raise DensityError(f"{inner.name} has no Activ to draw a ring round")
+    return ring.inner_edges(extents, "ptap")
+
+
+def kit_ring(layout, name, edges):
+    """A closed ptap ring whose Activ band has the inner EDGES.
+
+    The band is as wide as our tap and inside ThickGateOx by TGO.a, as our
+    thick-oxide ring. A ptap1 on each side brings the contacts, and the band
+    is drawn whole on Activ, pSD, Metal1 and ThickGateOx so that the
+    uncontacted corners close it, as in our ring.
+    """
+    left, bottom, right, top = edges
+    width, inset = cascode.tap_width(), nm("Cnt.c")
+    if right - left < width or top - bottom < width:
+        raise DensityError(f"{name}: a ring of {um(right - left)} by {um(top - bottom)} inside is too small")
+    cell = layout.create_cell(name)
+    sides = [(left - width, bottom, width, top - bottom), (right, bottom, width, top - bottom),
+             (left, bottom - width, right - left, width), (left, top, right - left, width)]
+    for x, y, across, up in sides:
+        tie = kit_tie(layout, across, up)
+        cell.insert(db.CellInstArray(tie.cell_index(), db.Trans(x, y)))
+
+    outer = db.Box(left - width, bottom - width, right + width, top + width)
+    hole = db.Box(left, bottom, right, top)
+    # growth of the outer edge and of the hole
+    bands = {
+        ACTIV: (0, 0),
+        PSD: (nm("pSD.c1"), -nm("pSD.c1")),
+        METAL1: (-inset, inset),
+        THICK_GATE_OX: (nm("TGO.a"), -nm("TGO.a")),
+    }
+    for layer, (out, into) in bands.items():
+        band = db.Region(outer.enlarged(out, out)) - db.Region(hole.enlarged(into, into))
+        cell.shapes(layout.layer(*layer)).insert(band)
+    return cell
+
+
+def check_ring(layout, ring_cell, inner):
+    """Refuse a ring that is not one closed Activ band round every shape of
+    INNER, or that comes nearer to a shape than our ring generator's
+    clearances."""
+    activ = region(layout, ring_cell, ACTIV).merged()
+    polygons = list(activ.each())
+    if len(polygons) != 1 or polygons[0].holes() != 1:
+        raise DensityError(f"{ring_cell.name}: the ring's Activ is not one closed band")
+    hole = db.Region(db.Polygon(list(polygons[0].each_point_hole(0))))
+
+    found = masks(layout, inner)
+    for name, shapes in found.items():
+        if not (shapes - hole).is_empty():
+            raise DensityError(f"{ring_cell.name}: {name} of {inner.name} lies outside the ring's hole")
+    for name, space in ring.clearances("ptap").items():
+        if name in found and not activ.separation_check(found[name], space).is_empty():
+            raise DensityError(f"{ring_cell.name}: the ring's Activ is nearer than {um(space)} "
+                               f"to {name} of {inner.name}")
+
+
+def kit_array(layout, array, cs, cg, kind):
+    """The array's rows in one arrangement, bare and in a ptap ring.
+
+    Returns the bare cell, the ringed cell and the rules that set the gaps.
+    """
+    base = f"{array.name}_kit_{kind}"
+    row, rule = arrange(layout, f"{base}_row", cs, cg, kind, False)
+    bare, row_rules = stack(layout, f"{base}_bare", row, array.rows)
+    ring_cell = kit_ring(layout, f"{base}_ring", ring_edges(layout, bare))
+    check_ring(layout, ring_cell, bare)
+
+    ringed = layout.create_cell(base)
+    for cell in (bare, ring_cell):
+        ringed.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    if region(layout, ringed, THICK_GATE_OX).merged().count() != 1:
+        raise DensityError(f"{base}: the ThickGateOx of the devices and ring does not merge (TGO.e)")
+    rules = ", ".join([rule] + [f"rows {name}" for name in row_rules])
+    return bare, ringed, f"{kind}, {rules}"
+
+
+def validate_array(array):
+    if array.rows < 1:
+        raise DensityError(f"{array.name}: an array needs at least one row, not {array.rows}")
+    cascode.validate(array.row)
+    if array.pairs % 2:
+        raise DensityError(f"{array.name}: odd finger counts are not measured")
+
+
+def kit_array_areas(array):
+    """Least (area, arrangement) of the array's kit drawing in its ring and
+    bare, and the layout that holds every arrangement."""
+    validate_array(array)
+    layout = db.Layout()
+    layout.dbu = DBU
+    cs = kit_mos(layout, array.row.wcs, array.pairs, array.length)
+    cg = kit_mos(layout, array.row.wcg, array.pairs, array.length)
+    ringed, bare = [], []
+    for kind in ARRANGEMENTS:
+        bare_cell, ringed_cell, arrangement = kit_array(layout, array, cs, cg, kind)
+        ringed.append((box_area(ringed_cell), f"{arrangement}, ring"))
+        bare.append((box_area(bare_cell), arrangement))
+    return smallest(ringed), smallest(bare), layout
+
+
 # Measurement
 
 @dataclass(frozen=True)
 class Row:
-    cell: cascode.Cascode
+    cell: cascode.Cascode | Array
     ascstack: float
     kit_ties: float
     ties_arrangement: str
@@ -315,6 +508,26 @@ def ascstack_area(build, cell):
     if gates.count() != 2 * cell.fingers or lengths != {cell.length} or total != cell.wcs + cell.wcg:
         raise DensityError(f"{path} does not hold {2 * cell.fingers} gates of {um(cell.length)} and "
                            f"{um(cell.wcs + cell.wcg)} in all; rebuild it with: {command(cell)}")
+    return area
+
+
+def array_area(build, array):
+    """Area of the array's GDS, after checking that it holds the array's gates."""
+    path = Path(build) / "gds" / f"{array.name}.gds"
+    try:
+        area = drawn_area(path, array.name)
+    except GdsError as error:
+        raise DensityError(f"{error} (the folded array {array.name}, which density needs)") from None
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(array.name)
+    gates = (region(layout, top, ACTIV) & region(layout, top, GATPOLY)).merged()
+    sizes = sorted((gate.bbox().width(), gate.bbox().height()) for gate in gates.each())
+    count = array.rows * array.pairs
+    expected = sorted([(array.length, array.finger_cs)] * count + [(array.length, array.finger_cg)] * count)
+    if sizes != expected:
+        raise DensityError(f"{path} does not hold {count} CS gates of {um(array.finger_cs)} and {count} "
+                           f"CG gates of {um(array.finger_cg)}, all {um(array.length)} long")
     return area
 
 
@@ -353,6 +566,16 @@ def measure(cell, build, library, write=True):
     return Row(cell, ours, kit_ties, ties_arrangement, kit_bare, bare_arrangement)
 
 
+def measure_array(array, build, library, write=True):
+    ours = array_area(build, array)
+    (kit_ringed, ring_arrangement), (kit_bare, bare_arrangement), layout = kit_array_areas(array)
+    if write:
+        folder = Path(build) / "density"
+        folder.mkdir(parents=True, exist_ok=True)
+        layout.write(str(folder / f"{array.name}_kit.gds"))
+    return Row(array, ours, kit_ringed, ring_arrangement, kit_bare, bare_arrangement)
+
+
 def table(rows):
     header = ("cell", "ascstack um2", "kit um2", "ratio", "arrangement",
               "kit bare um2", "bare ratio", "arrangement", "command")
@@ -374,9 +597,9 @@ def table(rows):
 @click.option("--cell", "names", multiple=True, help="measure only this row (repeatable)")
 def main(build, pdk_root, names):
     """Area of each cell against the kit's nmosHV PCells."""
-    rows = ROWS
+    rows = ROWS + [DRIVE_ARRAY]
     if names:
-        known = {cell.name: cell for cell in ROWS}
+        known = {cell.name: cell for cell in ROWS + [DRIVE_ARRAY]}
         unknown = [name for name in names if name not in known]
         if unknown:
             click.echo(f"density: no row {', '.join(unknown)}; rows are {', '.join(known)}", err=True)
@@ -384,11 +607,15 @@ def main(build, pdk_root, names):
         rows = [known[name] for name in names]
     try:
         library = load_library(pdk_root)
-        results = [measure(cell, build, library) for cell in rows]
+        results = [measure_array(cell, build, library) if isinstance(cell, Array)
+                   else measure(cell, build, library) for cell in rows]
     except (DensityError, DesignError) as error:
         click.echo(f"density: {error}", err=True)
         sys.exit(1)
     click.echo(f"kit: two nmosHV of {LIBRARY} and a ptap1 tie at each end, as ours; kit bare: no ties")
+    if any(isinstance(cell, Array) for cell in rows):
+        click.echo(f"{ARRAY_NAME}: two nmosHV a row, the rows stacked in a closed ptap ring as ours; "
+                   "kit bare: no ring")
     click.echo("area: bounding box of every drawn layer; ratio: ascstack over kit")
     click.echo(table(results))
 
