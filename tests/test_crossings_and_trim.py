@@ -1,7 +1,6 @@
 import itertools
 import math
 import os
-import re
 from pathlib import Path
 
 import pytest
@@ -13,6 +12,7 @@ from ascstack.cli import main
 from ascstack.design.bias import Bias, Rppd
 from ascstack.sim import runner
 from helpers import invoke, written
+from test_drive_hierarchy import flatten
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "drive.limits.toml"
@@ -259,10 +259,13 @@ def trimmed(tmp_path_factory):
 
 
 def test_trim_draws_a_switch_and_an_rppd_on_each_side(trimmed):
-    nets = instances(trimmed)
+    devices = {device.path: device for device in flatten(trimmed)}
     for side in ("p", "n"):
-        assert nets[f"xtrim_{side}"][:5] == [f"gcs_{side}", "full_on", f"trim_{side}", "VSS", "sg13_hv_nmos"]
-        assert nets[f"xrtrim_{side}"][:4] == [f"trim_{side}", "vbias", "VSS", "rppd"]
+        switch, resistor = devices[f"xdut.xside_{side}.xtrim"], devices[f"xdut.xside_{side}.xrtrim"]
+        assert (switch.model, *switch.nets) == \
+            ("sg13_hv_nmos", f"xdut.gcs_{side}", "xdut.full_on", f"xdut.xside_{side}.trim", "vss")
+        assert (resistor.model, *resistor.nets) == ("rppd", f"xdut.xside_{side}.trim", "xdut.vbias", "vss")
+    nets = instances(trimmed)
     assert nets["xfull_select"] == ["en1_b", "en2_b", "full_on", "vr", "VSS", "drive_nor"]
 
 
@@ -277,11 +280,10 @@ def test_select_gates_have_the_ports_of_their_subcircuits(trimmed):
 
 
 def test_trim_rppd_is_the_asked_resistance(trimmed):
+    devices = {device.path: device for device in flatten(trimmed)}
     for side in ("p", "n"):
-        words = instances(trimmed)[f"xrtrim_{side}"]
-        width, length = (float(re.fullmatch(rf"{key}=([\d.]+)u", word).group(1)) * 1e-6
-                         for key, word in zip(("w", "l"), words[4:6]))
-        assert Rppd(width, length).ohms == pytest.approx(1500, rel=0.01)
+        values = dict(devices[f"xdut.xside_{side}.xrtrim"].parameters)
+        assert Rppd(float(values["w"]), float(values["l"])).ohms == pytest.approx(1500, rel=0.01)
 
 
 def test_no_trim_draws_none_of_it(tmp_path):

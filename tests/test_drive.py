@@ -8,6 +8,7 @@ import pytest
 from ascstack.block import drive as tile
 from ascstack.design import match
 from helpers import invoke, written
+from test_drive_hierarchy import flatten, value_text
 
 MODES = "low=101,mid=110,full=111"
 
@@ -89,13 +90,32 @@ def subckt(text, name):
     return lines[start], [line for line in lines[start + 1:end] if line and not line.startswith("*")]
 
 
+def part(spice):
+    """Model and sizes of a device as the netlist writes it, in the flattened spelling."""
+    model, *words = spice.split()
+    return model, tuple(sorted((key, value_text(value)) for key, _, value in (word.partition("=") for word in words)))
+
+
+def placed(text, spice):
+    """Nets of every device of the tile drawn as spice, by its instance path."""
+    return {device.path: device.nets for device in flatten(text) if (device.model, device.parameters) == part(spice)}
+
+
+def ohms(device):
+    from ascstack.design.bias import rppd_ohms
+
+    values = dict(device.parameters)
+    return rppd_ohms(float(values["w"]), float(values["l"]))
+
+
 def test_ports_include_the_load_side_of_the_series_capacitors(built):
-    header, body = subckt((built / "spice" / "drive.spice").read_text(), "drive")
+    text = (built / "spice" / "drive.spice").read_text()
+    header, _ = subckt(text, "drive")
     assert header.split()[2:] == tile.PORTS
     assert {"LOADP", "LOADN", "OUTP", "OUTN"} <= set(header.split())
-    series = [line.split() for line in body if line.startswith("xcout")]
-    assert sorted((words[1], words[2], words[3]) for words in series) == \
-        [("OUTN", "LOADN", "cap_cmim"), ("OUTP", "LOADP", "cap_cmim")]
+    series = [device for device in flatten(text) if device.path.endswith(".xcout")]
+    assert sorted((*device.nets, device.model) for device in series) == \
+        [("outn", "loadn", "cap_cmim"), ("outp", "loadp", "cap_cmim")]
 
 
 def test_enables_reach_only_their_dividers(built):
@@ -135,8 +155,10 @@ def test_array_holds_seven_units_per_side(built):
     assert len(cg) == 56 and all("w=14u" in words for words in cg)
     gates = [words[2] for words in cg]
     assert (gates.count("CG1"), gates.count("CG2"), gates.count("CG4")) == (8, 16, 32)
+    _, side = subckt(text, "drive_side")
+    assert sum(line.split()[-1] == "core_drive_array" for line in side) == 1
     _, top = subckt(text, "drive")
-    assert sum(line.split()[-1] == "core_drive_array" for line in top) == 2
+    assert sorted(line.split()[0] for line in top if line.split()[-1] == "drive_side") == ["xside_n", "xside_p"]
 
 
 def test_op_bench_steps_every_mode_with_alter(built):
@@ -194,11 +216,12 @@ def test_drain_load_resizes_the_output_match(tmp_path):
     netlist = (build / "spice" / "drive.spice").read_text()
     parts = (build / "spice" / "bench_parts.spice").read_text()
     sized = match.output_match(r_load=50 * 3000 / 3050, r_drain=58)
-    assert f"xcout_p OUTP LOADP {square_cmim(sized.c_series).spice}" in netlist
+    assert placed(netlist, square_cmim(sized.c_series).spice)["xdut.xside_p.xcout"] == ("outp", "loadp")
     assert sized.shunt_inductor.subckt() in parts
     bypass = square_cmim(0.75e-12)
     assert bypass.farads == pytest.approx(0.75e-12, rel=0.01)
-    assert netlist.count(f"VSS {bypass.spice}") == 6
+    bypasses = placed(netlist, bypass.spice)
+    assert len(bypasses) == 6 and all(nets[1] == "vss" for nets in bypasses.values())
 
 
 # the large-signal study's point (51 ohm, 0.5 pF, two replica fingers, low share 0.84) with the input
@@ -210,7 +233,8 @@ def test_defaults_are_the_studies_point(tmp_path):
                    "--load-shunt", "3k", "--gate-resistance", "1k", "--input-units", "2", "--full-trim", "1.5k")
     assert (plain / "spice" / "drive.spice").read_text() == (given / "spice" / "drive.spice").read_text()
     assert (plain / "spice" / "bench_parts.spice").read_text() == (given / "spice" / "bench_parts.spice").read_text()
-    assert "xcg4p_bypass cg4_p VSS cap_cmim w=18.205u l=18.205u" in (plain / "spice" / "drive.spice").read_text()
+    assert placed((plain / "spice" / "drive.spice").read_text(), "cap_cmim w=18.205u l=18.205u")[
+        "xdut.xside_p.xcg4_bypass"] == ("xdut.cg4_p", "vss")
 
 
 @pytest.mark.parametrize("farads", [0.0, -1e-12, float("nan")])
@@ -268,26 +292,18 @@ def test_an_enable_on_in_low_mode_alone_swaps_the_selects(tmp_path):
 
 # Design options of the input stage study
 
-def resistor_ohms(line):
-    from ascstack.design.bias import rppd_ohms
-
-    width, length = (float(value) * 1e-6 for value in re.search(r"w=([\d.]+)u l=([\d.]+)u", line).groups())
-    return rppd_ohms(width, length)
-
-
-@pytest.mark.parametrize("option, value, ohms, lines", [
-    ("--load-shunt", "2.5k", 2500, [["xrload_p", "LOADP", "VSS", "VSS", "rppd"],
-                                    ["xrload_n", "LOADN", "VSS", "VSS", "rppd"]]),
-    ("--gate-resistance", "10k", 10e3, [["xrgate_p", "vbias", "gcs_p", "VSS", "rppd"],
-                                        ["xrgate_n", "vbias", "gcs_n", "VSS", "rppd"]]),
+@pytest.mark.parametrize("option, value, resistance, nets", [
+    ("--load-shunt", "2.5k", 2500, {"xdut.xside_p.xrload": ("loadp", "vss", "vss"),
+                                    "xdut.xside_n.xrload": ("loadn", "vss", "vss")}),
+    ("--gate-resistance", "10k", 10e3, {"xdut.xside_p.xrgate": ("xdut.vbias", "xdut.gcs_p", "vss"),
+                                        "xdut.xside_n.xrgate": ("xdut.vbias", "xdut.gcs_n", "vss")}),
 ])
-def test_resistor_options_size_both_sides(tmp_path, option, value, ohms, lines):
+def test_resistor_options_size_both_sides(tmp_path, option, value, resistance, nets):
     result, build = run(tmp_path, option, value)
     assert result.exit_code == 0, result.output
-    _, body = subckt((build / "spice" / "drive.spice").read_text(), "drive")
-    drawn = [line for line in body if line.split()[0] in (lines[0][0], lines[1][0])]
-    assert [line.split()[:5] for line in drawn] == lines
-    assert all(resistor_ohms(line) == pytest.approx(ohms, rel=0.002) for line in drawn)
+    drawn = [device for device in flatten((build / "spice" / "drive.spice").read_text()) if device.path in nets]
+    assert {device.path: device.nets for device in drawn} == nets
+    assert all(device.model == "rppd" and ohms(device) == pytest.approx(resistance, rel=0.002) for device in drawn)
 
 
 def test_load_shunt_keeps_the_drain_load(tmp_path):
@@ -298,25 +314,26 @@ def test_load_shunt_keeps_the_drain_load(tmp_path):
     # the output match takes the shunt across the load, so the drain keeps its 51 ohm
     sized = match.output_match(r_load=50 * 2500 / 2550, r_drain=51)
     assert sized.drain_impedance().real == pytest.approx(51, rel=0.01)
-    assert f"xcout_p OUTP LOADP {sized.series_cmim.spice}" in (build / "spice" / "drive.spice").read_text()
+    assert placed((build / "spice" / "drive.spice").read_text(), sized.series_cmim.spice)[
+        "xdut.xside_p.xcout"] == ("outp", "loadp")
 
 
 def test_default_load_shunt_is_3_kohm(built):
-    _, body = subckt((built / "spice" / "drive.spice").read_text(), "drive")
-    shunts = [line for line in body if line.startswith("xrload")]
-    assert len(shunts) == 2 and all(resistor_ohms(line) == pytest.approx(3000, rel=0.002) for line in shunts)
+    devices = flatten((built / "spice" / "drive.spice").read_text())
+    shunts = [device for device in devices if device.path.endswith(".xrload")]
+    assert len(shunts) == 2 and all(ohms(device) == pytest.approx(3000, rel=0.002) for device in shunts)
 
 
 @pytest.mark.parametrize("units", [1, 4, 8])
 def test_input_units_repeat_the_coupling_capacitor(tmp_path, units):
     result, build = run(tmp_path, "--input-units", str(units))
     assert result.exit_code == 0, result.output
-    _, body = subckt((build / "spice" / "drive.spice").read_text(), "drive")
+    devices = flatten((build / "spice" / "drive.spice").read_text())
     for side in ("p", "n"):
-        coupling = [line.split() for line in body if line.startswith(f"xcin{side}")]
+        coupling = [device for device in devices if device.path.startswith(f"xdut.xside_{side}.xcin")]
         assert len(coupling) == units
-        assert all(words[1:] == [f"IN{side.upper()}", f"gcs_{side}", "cap_cmim", "w=25.800u", "l=25.800u"]
-                   for words in coupling)
+        assert all((device.model, device.parameters) == part("cap_cmim w=25.800u l=25.800u")
+                   and device.nets == (f"in{side}", f"xdut.gcs_{side}") for device in coupling)
 
 
 def test_pin_admittance_resizes_the_input_match(tmp_path):
@@ -346,5 +363,5 @@ def test_load_shunt_none_draws_none(tmp_path):
     assert "xrload" in (plain / "spice" / "drive.spice").read_text()
     # without the shunt the output match is sized for the bare 50 ohm load
     from ascstack.design import match
-    assert f"xcout_p OUTP LOADP {match.output_match(r_drain=51).series_cmim.spice}" in \
-        (given / "spice" / "drive.spice").read_text()
+    assert placed((given / "spice" / "drive.spice").read_text(), match.output_match(r_drain=51).series_cmim.spice)[
+        "xdut.xside_p.xcout"] == ("outp", "loadp")

@@ -16,8 +16,8 @@ def deck(build):
     """Per mode: the op data of one CS finger and one CG finger of the cell of
     4 (on in every mode), then the gate admittance at 2.45 GHz from INP
     through the on-tile coupling capacitors."""
-    cs = "@n.xdut.xarray_p.xcs1.nsg13_hv_nmos"
-    cg = "@n.xdut.xarray_p.xcg30.nsg13_hv_nmos"
+    cs = "@n.xdut.xside_p.xarray.xcs1.nsg13_hv_nmos"
+    cg = "@n.xdut.xside_p.xarray.xcg30.nsg13_hv_nmos"
     lines = ["input capacitance per mode", *header(build),
              "Xdut inp inn outp outn loadp loadn en1 en2 en4 vdd 0 drive",
              "Vsup vdd 0 3.3", "Ven1 en1 0 3.3", "Ven2 en2 0 3.3", "Ven4 en4 0 3.3",

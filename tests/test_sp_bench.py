@@ -90,7 +90,7 @@ def test_balun_is_passive_and_transparent(tmp_path):
 def probe_draw(deck):
     """A copy of the bench that prints, after each mode's sweep, a figure that
     only mismatch moves: the threshold shift drawn for one CS finger."""
-    probe = "@n.xdut.xarray_p.xcs1.nsg13_hv_nmos[delvto]"
+    probe = "@n.xdut.xside_p.xarray.xcs1.nsg13_hv_nmos[delvto]"
     out = []
     for line in deck.splitlines():
         out.append(line)

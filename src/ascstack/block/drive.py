@@ -277,7 +277,8 @@ def sweep_windows(plan):
 def parked_probes(array, modes):
     """Drain-current vectors of the CG devices that each mode parks, on both sides."""
     parked = parked_devices(array, modes)
-    return {name: [f"@n.xdut.xarray_{side}.{device}.nsg13_hv_nmos[ids]" for side in ("p", "n") for device in devices]
+    return {name: [f"@n.xdut.xside_{side}.xarray.{device}.nsg13_hv_nmos[ids]" for side in ("p", "n")
+                   for device in devices]
             for name, devices in parked.items()}
 
 
@@ -385,6 +386,7 @@ def render(array, bias, build):
     return netlist.render(
         "drive.spice.j2", Path(build) / "spice" / "drive.spice",
         b=bias, array_netlist=array_text, array_name=array.core, weights=sorted(array.weights),
+        array_weights=array.weights,
         legs=bias.legs, divider=bias.divider, gate_resistor=bias.gate_resistor,
         load_resistor=bias.load_resistor, trim_resistor=bias.trim_resistor, ladder=bias.ladder,
         select=bias.low_select, codes=codes(array, bias.modes), zip=zip)

@@ -43,7 +43,7 @@ echo "{{ name }}_en{{ weight }}_v = $&{{ name }}_en{{ weight }}"
 let {{ name }}_cs_{{ side }} = i(Vfeed_{{ side }})
 let {{ name }}_parked_{{ side }} = 0
 {%- for device in parked[name] %}
-let {{ name }}_parked_{{ side }} = {{ name }}_parked_{{ side }} + abs(@n.xdut.xarray_{{ side }}.{{ device }}.nsg13_hv_nmos[ids])
+let {{ name }}_parked_{{ side }} = {{ name }}_parked_{{ side }} + abs(@n.xdut.xside_{{ side }}.xarray.{{ device }}.nsg13_hv_nmos[ids])
 {%- endfor %}
 let share = {{ name }}_parked_{{ side }} / {{ name }}_cs_{{ side }}
 let greatest = ($fraction + share + abs($fraction - share)) / 2
@@ -57,7 +57,7 @@ let {{ name }}_mid = v(xdut.mid_p)
 let {{ name }}_vrep = v(xdut.vrep)
 let {{ name }}_vmid_replica = v(xdut.vmid_replica)
 * mid node over the CS's saturation voltage, where the small-signal gain is taken
-let {{ name }}_cs_headroom = v(xdut.mid_p) - @n.xdut.xarray_p.xcs1.nsg13_hv_nmos[vdss]
+let {{ name }}_cs_headroom = v(xdut.mid_p) - @n.xdut.xside_p.xarray.xcs1.nsg13_hv_nmos[vdss]
 let share_p = {{ name }}_parked_p / {{ name }}_cs_p
 let share_n = {{ name }}_parked_n / {{ name }}_cs_n
 let {{ name }}_fraction = (share_p + share_n + abs(share_p - share_n)) / 2

@@ -46,6 +46,36 @@ xnb OUT B VSS VSS {{ b.inverter_n.spice }}
 .ends drive_nor
 {%- endif %}
 
+.subckt drive_side IN OUT LOAD {% for weight in weights %}CG{{ weight }} {% endfor %}MID GCS VBIAS {{ "FULL_ON " if trim_resistor }}VSS
+* input coupling and CS gate feed
+{%- for index in range(b.input_units) %}
+xcin{{ index + 1 }} IN GCS {{ b.cmim_unit.spice }}
+{%- endfor %}
+xrgate VBIAS GCS VSS {{ gate_resistor.spice }}
+{%- if trim_resistor %}
+
+* full-mode input trim
+* The trim stays in the side to keep its lead to the CS gate, an RF node, short.
+xtrim GCS FULL_ON trim VSS {{ b.trim_switch.spice }}
+xrtrim trim VBIAS VSS {{ trim_resistor.spice }}
+{%- endif %}
+
+* CG bypasses
+{%- for weight in weights %}
+xcg{{ weight }}_bypass CG{{ weight }} VSS {{ b.cg_bypass.spice }}
+{%- endfor %}
+
+* cell array and output series capacitor
+* The array's CG ports come in the order of --cells, not sorted.
+xarray OUT {% for weight in array_weights %}CG{{ weight }} {% endfor %}MID GCS VSS VSS {{ array_name }}
+xcout OUT LOAD {{ b.series_cap.spice }}
+{%- if load_resistor %}
+
+* load shunt
+xrload LOAD VSS VSS {{ load_resistor.spice }}
+{%- endif %}
+.ends drive_side
+
 .subckt drive INP INN OUTP OUTN LOADP LOADN EN1 EN2 EN4 VDD VSS
 * reference
 xref VDD vp vn VSS drive_reference
@@ -110,35 +140,17 @@ xfull_select en{{ select[0] }}_b en{{ select[1] }}_b full_on vr VSS drive_nor
 {%- endif %}
 {%- endif %}
 
+* sides
 {%- for side in ("p", "n") %}
 {%- set upper = side | upper %}
-
-* side {{ upper }}: input coupling and CS gate feed
-{%- for index in range(b.input_units) %}
-xcin{{ side }}{{ index + 1 }} IN{{ upper }} gcs_{{ side }} {{ b.cmim_unit.spice }}
+xside_{{ side }} IN{{ upper }} OUT{{ upper }} LOAD{{ upper }} {% for weight in weights %}cg{{ weight }}_{{ side }} {% endfor %}mid_{{ side }} gcs_{{ side }} vbias {{ "full_on " if trim_resistor }}VSS drive_side
 {%- endfor %}
-xrgate_{{ side }} vbias gcs_{{ side }} VSS {{ gate_resistor.spice }}
-{%- if trim_resistor %}
 
-* side {{ upper }}: full-mode input trim
-xtrim_{{ side }} gcs_{{ side }} full_on trim_{{ side }} VSS {{ b.trim_switch.spice }}
-xrtrim_{{ side }} trim_{{ side }} vbias VSS {{ trim_resistor.spice }}
-{%- endif %}
-
-* side {{ upper }}: CG switches and bypass
+* CG switches
+{%- for side in ("p", "n") %}
 {%- for weight in weights %}
 xsw{{ weight }}{{ side }} cg{{ weight }}_{{ side }} en{{ weight }}_b von vpark VSS drive_cg_switch
-xcg{{ weight }}{{ side }}_bypass cg{{ weight }}_{{ side }} VSS {{ b.cg_bypass.spice }}
 {%- endfor %}
-
-* side {{ upper }}: cell array and output series capacitor
-xarray_{{ side }} OUT{{ upper }} {% for weight in weights %}cg{{ weight }}_{{ side }} {% endfor %}mid_{{ side }} gcs_{{ side }} VSS VSS {{ array_name }}
-xcout_{{ side }} OUT{{ upper }} LOAD{{ upper }} {{ b.series_cap.spice }}
-{%- if load_resistor %}
-
-* side {{ upper }}: load shunt
-xrload_{{ side }} LOAD{{ upper }} VSS VSS {{ load_resistor.spice }}
-{%- endif %}
 {%- endfor %}
 
 * supply bypass
