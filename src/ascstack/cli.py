@@ -117,11 +117,17 @@ def cascode(wcs, wcg, fingers, length, shared_diff, name, kit, build, report):
 @click.option("--current", default=None, help="array current, one for all modes (37m) or per mode (low=20m,...)")
 @click.option("--modes", default=None, help="enable code of each mode, highest weight first (low=101,mid=110,full=111)")
 @click.option("--sizes", is_flag=True, help="also print the least width or cut count of each conductor (needs --current)")
-def array(weights, wcs, wcg, fingers, length, name, kit, build, report, current, modes, sizes):
+@click.option("--fold", type=int, default=None,
+              help="finger pairs a row: fold the cells into mirrored rows with every conductor sized for "
+                   "--current in each of --modes")
+def array(weights, wcs, wcg, fingers, length, name, kit, build, report, current, modes, sizes, fold):
     """Cascode cells of weighted size with their mid nodes joined."""
     from ascstack.prim import array as generator
     from ascstack import modes as mode_table
 
+    if fold is not None:
+        _folded_array(weights, wcs, wcg, fingers, length, name, kit, build, report, current, modes, sizes, fold)
+        return
     try:
         _check_kit(kit)
         units = generator.parse_weights(weights)
@@ -163,6 +169,75 @@ def array(weights, wcs, wcg, fingers, length, name, kit, build, report, current,
         _current_table(cell, named, *table)
     if sizes:
         _conductor_sizes(table[1])
+
+
+def _folded_array(weights, wcs, wcg, fingers, length, name, kit, build, report, current, modes, sizes, fold):
+    from ascstack import modes as mode_table
+    from ascstack.prim import array as generator
+    from ascstack.prim import folded
+
+    try:
+        _check_kit(kit)
+        if sizes:
+            raise DesignError("--sizes is for the unfolded array; a folded array prints its conductors with --report")
+        if current is None or modes is None:
+            raise DesignError("--fold needs --current and --modes, since every conductor is sized for them")
+        units = generator.parse_weights(weights)
+        named = mode_table.parse_modes(modes, units)
+        cell = folded.Folded(
+            name=name or "array_" + "_".join(str(weight) for weight in units),
+            weights=units,
+            wcs=length_nm(wcs, "--wcs"),
+            wcg=length_nm(wcg if wcg is not None else wcs, "--wcg"),
+            fingers=fingers,
+            length=length_nm(length, "--l"),
+            row=fold,
+            modes=named,
+            currents=mode_table.parse_currents(current, named),
+        )
+        folded.plan(cell)
+    except DesignError as error:
+        _fail(str(error))
+
+    try:
+        _, gds, spice, layout_plan = folded.build(cell, build)
+    except (DesignError, MagicError) as error:
+        _fail(str(error))
+    click.echo(f"{cell.name}: {_shown(gds)} {_shown(spice)}")
+    if report:
+        _folded_report(cell, layout_plan, gds)
+
+
+def _folded_report(cell, layout_plan, gds):
+    from ascstack import currents
+    from ascstack.layout.gds import bounding_box
+    from ascstack.prim import folded
+    from ascstack.prim.array import gate_net
+
+    click.echo(f"rows of {cell.row} finger pairs, CS {cell.finger_cs / 1000:g} um and CG {cell.finger_cg / 1000:g} um "
+               "a finger, from the bottom:")
+    click.echo(f"  {'row':>3}  {'cell':<5} {'pairs':>5}  {'faces':<5}  {'y, um':>8}")
+    for row in layout_plan.rows:
+        click.echo(f"  {row.index:>3}  {gate_net(row.weight):<5} {cell.row:>5}  {'down' if row.down else 'up':<5}  "
+                   f"{row.y / 1000:8.3f}")
+    x0, y0, x1, y1 = bounding_box(gds, cell.name)
+    click.echo(f"outline           {x1 - x0:.3f} x {y1 - y0:.3f} um")
+    _report(gds, cell.name, folded.minimum_area(cell))
+
+    names = list(layout_plan.table)
+    click.echo(f"current per conductor, mA ({currents.SOURCE}, limits at {currents.TEMPERATURE_C} C)")
+    head = "".join(f"{name:>9}" for name in names)
+    click.echo(f"{'':<44}{head}")
+    click.echo(f"{'array current':<44}" + "".join(f"{layout_plan.table[name]['current'] * 1e3:9.3f}"
+                                              for name in names))
+    click.echo(f"{'CG units on':<44}" + "".join(f"{layout_plan.table[name]['units_on']:9d}" for name in names))
+    for key, text, _ in folded.CONDUCTORS:
+        click.echo(f"{text:<44}" + "".join(f"{layout_plan.table[name][key] * 1e3:9.3f}" for name in names))
+    click.echo(f"drawn conductors against the greatest current over the modes")
+    click.echo(f"{'conductor':<52}{'drawn':>22}{'mA':>9}{'carries':>9}")
+    for _, text, conductor, amps in folded.conductors(layout_plan, cell):
+        carried = currents.carried(conductor) / 1e6
+        click.echo(f"{text:<52}{str(conductor):>22}{amps * 1e3:9.3f}{carried:9.3f}")
 
 
 def _current_table(cell, modes, rows, greatest):

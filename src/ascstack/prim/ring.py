@@ -122,8 +122,9 @@ def _subckt_ports(text, name):
     return tuple(match.group(1).split())
 
 
-def built(name, build):
-    """The inner cell as written to BUILD by an earlier ascstack run."""
+def built(name, build, supplied=()):
+    """The inner cell as written to BUILD by an earlier ascstack run. Ports
+    in `supplied` may lack a label, because the ring itself carries them."""
     build = Path(build)
     files = [build / "mag" / f"{name}.mag", build / "gds" / f"{name}.gds", build / "spice" / f"{name}.spice"]
     missing = [str(path) for path in files if not path.is_file()]
@@ -141,17 +142,19 @@ def built(name, build):
     netlist = spice.read_text()
     ports = _subckt_ports(netlist, name)
     labelled = {net for net, _, _ in pins}
-    if labelled != set(ports):
+    if labelled != set(ports) - (set(supplied) - labelled):
         raise DesignError(f"the port labels of {name} ({' '.join(sorted(labelled))}) "
                           f"differ from its netlist ({' '.join(ports)})")
     return Inner(name, ports, tuple(pins), extents, netlist)
 
 
-def plan(inner, kind, build, name=None):
+def plan(inner, kind, build, name=None, supplied=()):
     if kind not in KINDS:
         raise DesignError(f"unknown ring kind '{kind}'; use {' or '.join(KINDS)}")
+    if set(supplied) - {KINDS[kind][2]}:
+        raise DesignError(f"a {kind} ring carries only {KINDS[kind][2]}, not {' '.join(sorted(supplied))}")
     inner_name = inner.name if isinstance(inner, magic.Layout) else inner
-    cell = built(inner_name, build)
+    cell = built(inner_name, build, supplied)
     ring = Ring(name or f"ring_{kind}_{inner_name}", kind, cell)
     if ring.name == inner_name:
         raise DesignError(f"the ring cannot take the inner cell's name {inner_name}")
@@ -220,15 +223,16 @@ def draw(ring):
     return layout
 
 
-def surround(inner, kind, build="build", name=None):
+def surround(inner, kind, build="build", name=None, supplied=()):
     """Draw a closed KIND ring round INNER and write its cell to BUILD.
 
     INNER is a cell that BUILD already holds (mag, GDS and netlist), given by
     name or by the Layout it was drawn from. Returns the Ring, the GDS path
     and the netlist path. Raises DesignError before anything is written,
-    MagicError if Magic fails.
+    MagicError if Magic fails. `supplied` names the ring's net where the
+    inner cell has no tie of its own to label it.
     """
-    ring = plan(inner, kind, build, name)
+    ring = plan(inner, kind, build, name, supplied)
     layout = draw(ring)
     gds_path = magic.run(layout, build)
     spice_path = netlist.render("ring.spice.j2", Path(build) / "spice" / f"{ring.name}.spice", ring=ring)
