@@ -3,7 +3,8 @@ VENV ?= .venv
 BUILD ?= build
 ASCSTACK ?= $(VENV)/bin/ascstack
 PYTHON ?= $(VENV)/bin/python
-RINGED_GDS = $(wildcard $(BUILD)/gds/array_*.gds)
+# the driver's array is named, so a missing one fails the rule instead of dropping out
+RINGED_GDS = $(wildcard $(BUILD)/gds/array_*.gds) $(BUILD)/gds/drive_array.gds
 
 # The system Python refuses pip outside a virtual environment (PEP 668), so
 # every target runs from .venv, made here on first use.
@@ -37,18 +38,22 @@ cells: venv
 	$(ASCSTACK) prim rppd --values 1k --build $(BUILD)
 	$(ASCSTACK) prim rppd --values 4k --width 0.5u --name rppd_4k_w0p5 --build $(BUILD)
 
-# the driver's schematic netlist and its benches
+# the driver's schematic netlist, its benches and its cell array, whose
+# conductors are sized for the op bench's side current at most_current
+# (26.43, 28.25 and 31.88 mA) rounded up to whole mA
 drive: venv
 	$(ASCSTACK) block drive --build $(BUILD)
+	$(ASCSTACK) prim array --cells 1,2,4 --wcs 80u --wcg 112u --fingers 8 --fold 8 --name drive_array \
+		--current low=27m,mid=29m,full=32m --modes low=101,mid=110,full=111 --build $(BUILD)
 
 # The closed-ring rule over every built array. Finding no array GDS at all is a
 # failure, never an empty pass.
 check-rings: venv
-	@test -n "$(RINGED_GDS)" || { echo "check-rings: no array GDS in $(BUILD)/gds" >&2; exit 1; }
+	@test -n "$(wildcard $(BUILD)/gds/array_*.gds)" || { echo "check-rings: no array GDS in $(BUILD)/gds" >&2; exit 1; }
 	$(PYTHON) -m ascstack.checks.rings $(RINGED_GDS)
 
 # our cells against the same devices drawn with the kit's nmosHV PCells
-density: cells
+density: cells drive
 	$(VENV)/bin/python -m ascstack.density --build $(BUILD)
 
 test: venv
