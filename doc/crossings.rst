@@ -237,6 +237,10 @@ folders of ``sh study/crossings/run.sh 5 7`` (case
 ``chosen_power_up_*``). The stretch rows ``pae_full`` and ``dc_saving`` miss
 nearly everywhere and gate nothing.
 
+The devices are named as in the flat schematic that these runs simulated.
+Since the schematic places one ``drive_side`` per side, ``xdut.xarray_p.xcg1``
+of these tables is ``xdut.xside_p.xarray.xcg1`` today, and likewise for side N.
+
 .. list-table:: typ: misses pae_full (stretch), dc_saving (stretch)
    :header-rows: 1
 

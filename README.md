@@ -30,7 +30,10 @@ the working folder. `make cells` builds every cell of `signoff/prims.toml`,
 and `make density` then prints each cell's area next to the same CS and CG
 devices drawn with the kit's own `nmosHV` PCells (KLayout library `SG13_dev`).
 `make check-rings` runs our closed-ring rule over every built cell array
-(`build/gds/array_*.gds`) and fails when no array has been built.
+(`build/gds/array_*.gds` and the driver's `build/gds/drive_array.gds`) and
+fails when an array is missing. The rule holds only the gates of the array
+cells (`core_*`), so hv devices outside them, such as the bias cell's PMOS,
+are not held to it.
 
 | Option | Meaning | Default |
 |---|---|---|
@@ -108,9 +111,14 @@ draw:
 | `--pin-admittance` | the admittance bench's | pin admittance that the input match is sized for, G+jB in mS |
 | `--full-trim` | 1.5k | rppd from each CS gate to the bias node, switched on in full mode alone, or none |
 
-`make drive` does the same with these
-defaults, and `signoff run signoff/drive.toml` holds the schematic to the rows
-of `signoff/drive.toml` until the driver is laid out.
+`make drive` does the same with these defaults and also draws one side's
+cell array, `drive_array`, folded into seven rows of eight finger pairs in a
+ptap ring, with every conductor sized for the side's current in each mode
+(`ascstack prim array ... --fold 8 --current ... --modes ...`, doc/drive.rst,
+Layout). `signoff run signoff/drive.toml` checks that array alone in DRC and
+LVS and holds the schematic to the rows of `signoff/drive.toml` until the
+driver's top cell is laid out. `make density` adds the array against the same
+finger pairs drawn with the kit's `nmosHV` PCells in a ptap ring.
 
 The benches are characterised over the corners of `signoff/drive.limits.toml`
 and over mismatch samples with `ascstack sim`, run from the project's root:
@@ -210,8 +218,8 @@ and then `signoff run` on `signoff/prims.toml` and `signoff/drive.toml`.
 - `doc/cascode.rst`: the stacked pair, its ports and its density figures.
 - `doc/primitives.rst`: the guard ring, the weighted cell array, the closed-ring
   rule and the density comparison with the kit's own devices.
-- `doc/drive.rst`: the driver's circuit, ports, modes, bias values and
-  operating point.
+- `doc/drive.rst`: the driver's circuit, ports, modes, bias values,
+  operating point and the layout of its cell array.
 - `doc/crossings.rst`: every row at the crossings of the operating range.
 - `doc/budget.rst`: the CI time budget on two cores, planned and measured.
 - `doc/design_review.rst`: the findings on the plan and where each is covered.
