@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -113,6 +114,43 @@ def test_unsuitable_inner_is_refused(tmp_path, shapes, ports, message):
         return
     with pytest.raises(DesignError, match=message):
         ring.plan("odd", "ptap", build)
+
+
+@pytest.fixture
+def unlabelled_b(tmp_path):
+    """A thick-oxide cell whose netlist has ports A and B, with only A labelled."""
+    build = tmp_path / "build"
+    for folder in ("mag", "gds", "spice"):
+        (build / folder).mkdir(parents=True)
+    (build / "mag" / "odd.mag").write_text("magic\ntech ihp-sg13g2\n<< end >>\n")
+    (build / "spice" / "odd.spice").write_text(".subckt odd A B\n.ends odd\n")
+    crafted(build / "gds" / "odd.gds", THICK + PIN_A, [((8, 25), "A", 250, 100)], name="odd")
+    return build
+
+
+def test_supplied_port_may_go_unlabelled(unlabelled_b):
+    supplied = ring.plan("odd", "ptap", unlabelled_b, supplied=("B",))
+    assert supplied.ports == ["A", "B"]
+    assert [net for net, _, _ in supplied.inner.pins] == ["A"]
+    with pytest.raises(DesignError, match=r"port labels of odd \(A\) differ from its netlist \(A B\)"):
+        ring.plan("odd", "ptap", unlabelled_b)
+
+
+def test_supplied_port_excuses_only_itself(unlabelled_b):
+    (unlabelled_b / "spice" / "odd.spice").write_text(".subckt odd A B C\n.ends odd\n")
+    with pytest.raises(DesignError, match="differ from its netlist"):
+        ring.plan("odd", "ptap", unlabelled_b, supplied=("B",))
+
+
+@pytest.mark.parametrize("kind, supplied, message", [
+    ("ptap", ("NW",), "a ptap ring carries only B, not NW"),
+    ("ptap", ("X",), "a ptap ring carries only B, not X"),
+    ("ptap", ("B", "X"), "a ptap ring carries only B, not B X"),
+    ("ntap", ("B",), "a ntap ring carries only NW, not B"),
+])
+def test_port_the_ring_does_not_carry_is_refused(unlabelled_b, kind, supplied, message):
+    with pytest.raises(DesignError, match=re.escape(message)):
+        ring.plan("odd", kind, unlabelled_b, supplied=supplied)
 
 
 def test_pins_are_labels_over_pin_shapes(tmp_path):
