@@ -305,7 +305,7 @@ def test_current_just_past_each_conductor_is_refused(planned, key):
 def test_garbled_current_fails(planned):
     cell, layout_plan = planned
     garbled = replace(layout_plan, greatest={**layout_plan.greatest, "mid_crossing": (float("nan"), "low")})
-    with pytest.raises(DesignError, match="not a finite number"):
+    with pytest.raises(DesignError, match="the current table gives nan A"):
         folded.check(garbled, cell)
 
 
@@ -317,22 +317,14 @@ def refused(layout_plan, cell):
     return False
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="check skips every current at or under zero, so a negative figure passes unchecked")
 def test_negative_current_fails(planned):
     cell, layout_plan = planned
     assert refused(replace(layout_plan, greatest={**layout_plan.greatest, "mid_crossing": (-6e-3, "low")}), cell)
 
 
-@pytest.mark.xfail(strict=True, raises=DesignError,
-                   reason="a cell that no mode enables gets a minimum drain strap with no Via2 cut, and the "
-                          "check then refuses it as 'Via2 needs a whole number of cuts, not 0'")
-def test_cell_that_no_mode_enables_keeps_its_drain_vias():
-    cell = design(modes="low=101", current="27m")
-    layout_plan = folded.plan(cell)
-    for _, text, drawn, _ in folded.conductors(layout_plan, cell):
-        if drawn.layer == "via2":
-            assert drawn.cuts >= 1, text
+def test_cell_that_no_mode_enables_is_refused():
+    with pytest.raises(DesignError, match="no mode enables the cell of 2 units"):
+        folded.plan(design(modes="low=101", current="27m"))
 
 
 # Built with the command line, as make drive runs it

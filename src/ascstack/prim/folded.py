@@ -213,6 +213,10 @@ def validate(folded):
             raise DesignError(f"mode {mode} enables no cell of the array")
         if mode not in folded.currents:
             raise DesignError(f"no current for mode {mode}")
+    for weight in sorted(weights):
+        if not any(weight in on for on in folded.modes.values()):
+            raise DesignError(f"no mode enables the cell of {weight} unit{'s' if weight > 1 else ''}, so its "
+                              "drain strap would be sized for no current; give a mode that enables it")
     return True
 
 
@@ -575,10 +579,11 @@ def check(layout_plan, folded):
     """Refuse any conductor that carries less than its current
     (SG13G2 Process Specification, section 2.15)."""
     for _, text, conductor, current in conductors(layout_plan, folded):
-        if current <= 0:
-            continue
+        if not current >= 0:
+            raise DesignError(f"{text}: the current table gives {current!r} A")
         try:
-            currents.check(conductor, current)
+            # a conductor with no current in any mode must still be drawn whole
+            currents.check(conductor, current if current > 0 else 1e-9)
         except DesignError as error:
             raise DesignError(f"{text}: {error}") from None
     return True
