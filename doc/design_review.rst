@@ -112,8 +112,11 @@ once that step is built.
      - medium
      - Every conductor is sized for the largest current per unit over the modes and the operating
        range. The strap check covers Metal1 fingers, every via level, contacts and straps.
-     - Not built yet: the strap check tests, with a case just past each limit, build step 5 (MiM
-       arrays, rppd ladders and RF straps).
+     - The folded cell array's strap check (``src/ascstack/prim/folded.py``), which sizes and
+       holds every conductor of the array for its greatest current over the modes, low mode's
+       five CG units among them. ``tests/test_folded.py`` holds one conductor of each kind just
+       under and just over its current, and ``ascstack prim array ... --fold 8 --report`` prints the
+       current per conductor and mode (doc/drive.rst, Layout), build step 7, part 1.
    * - DR-8
      - The halved-CG fault moves no named row, and one pending row for the whole faults check would
        hide regressions.
