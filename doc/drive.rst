@@ -956,6 +956,392 @@ stretch row ``pae_full`` misses too (10.7 % at slow to 12.0 % at fast against
 rows need lower the full-mode OCP1dB, and the trim takes full-mode gain.
 Neither stretch row gates anything.
 
+Layout
+------
+
+One side's cell array is drawn as the cell ``drive_array``, which places
+``core_drive_array`` in a closed ptap ring. The 56 finger pairs of the three
+cells (CS 10 um and CG 14 um a finger, 0.6 um long) are folded into seven
+rows of eight finger pairs. Each row holds the fingers of one cell, the
+smallest cell at the bottom, and is drawn as the cascode strip is but
+without its end ties, because the ring ties the substrate. ``make drive``
+draws the array into ``build/gds/drive_array.gds``. The rows, the outline
+and the currents below come from the same command with ``--report``::
+
+    .venv/bin/ascstack prim array --cells 1,2,4 --wcs 80u --wcg 112u --fingers 8 --fold 8 \
+        --name drive_array --current low=27m,mid=29m,full=32m --modes low=101,mid=110,full=111 --report
+
+.. list-table:: Rows from the bottom, ``ascstack prim array ... --fold 8 --report``
+   :header-rows: 1
+
+   * - Row
+     - Cell
+     - Faces
+     - Finger pairs
+     - Diffusion bottom (um)
+   * - 0
+     - CG1
+     - down
+     - 8
+     - 0.000
+   * - 1
+     - CG2
+     - up
+     - 8
+     - 14.540
+   * - 2
+     - CG2
+     - down
+     - 8
+     - 28.980
+   * - 3
+     - CG4
+     - up
+     - 8
+     - 43.520
+   * - 4
+     - CG4
+     - down
+     - 8
+     - 57.960
+   * - 5
+     - CG4
+     - up
+     - 8
+     - 72.500
+   * - 6
+     - CG4
+     - down
+     - 8
+     - 86.940
+
+A row that faces down has its CS gate contact row above it and its CG gate
+contact row, on the drain side, below it. A row that faces up is the mirror
+image. Since the rows alternate, rows 0 and 1 share the CS gate contact row
+between them, as do rows 2 and 3 and rows 4 and 5, and rows 1 and 2 share a
+CG gate contact row, as do rows 3 and 4 and rows 5 and 6. Row 0's CG contact
+row at the bottom and row 6's CS contact row at the top stand alone. A
+shared CS contact row lies in a gap of 0.54 um, which the CG end caps of the
+two rows set (twice Gat.c plus Gat.b), and a shared CG contact row in a gap
+of 0.44 um (twice Cnt.e plus Cnt.a). A CG contact row is one cell's gate, so
+the two rows beside it must hold the same cell. The generator refuses a
+``--fold`` that breaks this, which is why the 1-unit cell has row 0 to
+itself.
+
+Every source, mid and drain column of contacts is taken up through Via1 to a
+Metal2 column over it, as wide as its current needs (0.575, 0.2 and
+0.675 um). The drain columns run on past the CG edge of their row to the
+middle of the CG contact row, where the columns of the two rows meet under a
+Metal3 drain strap and Via2 joins them to it. The two rows beside a CG
+contact row therefore share one drain strap, and the lone CG contact row at
+the bottom has a strap of its own. In the CS part of each row a Metal3
+source strap runs along the CS edge and a Metal3 mid strap along the far
+side, each joined to its columns by Via2. Three kinds of Metal4 line run up
+the array:
+
+- The CS gate line, 1 um wide near the middle of the rows, takes every CS
+  gate bus up through a via stack. It is fed at its GCS pin on the bus
+  between rows 4 and 5, the third of the four buses from the bottom.
+- The mid crossing, 3.09 um wide to the right of the gate line, lies over
+  every row's mid strap and is joined to each by a Via3 array. It carries
+  the difference between the CS and CG currents of the rows, which is zero
+  in full mode.
+- One CG line for each cell, 0.38 um wide at the left edge. Each CG gate bus
+  runs out to a pickup left of the strip, where a via stack takes it up to
+  its cell's line.
+
+The drain straps end in D pins on Metal3 at the right edge and the source
+straps in S pins on Metal3 at the left edge. These are labelled pieces that
+the side cell's rails will join (signoff's ``joined``). Part 2 of the
+layout (Design review, Review of the layout plan) will draw those rails in
+the side cell ``drive_side``. GCS, MID, CG1, CG2 and CG4 are
+pins on Metal4, and the ring is B on Metal1. ``signoff run
+signoff/drive.toml`` checks the array alone in DRC and LVS (cell
+``drive_array``, with D and S joined), while every row of the specification
+is still held on the schematic until the driver's top cell is laid out.
+
+Area
+~~~~
+
+The outline is 17.560 x 102.995 um, so the array takes 1808.592 um2 against
+1806.357 um2 that the rules force for the same finger pairs, contact rows
+and ring, 1.0012 times the rule minimum (``--report``). The row
+``density_drive_array`` of ``signoff/drive.toml`` allows at most 5 % over
+that minimum. ``make density`` draws the same rows with the kit's ``nmosHV``
+PCells, one CS and one CG instance a row with their gate end caps Gat.b
+apart, the rows stacked the same way, in a closed ptap ring at our ring's
+clearances. The kit's
+drawing has no gate contacts, gate buses or straps (Primitives, Density
+against the kit's devices).
+
+.. list-table:: Array against the kit's devices, ``make density``, row drive_array
+   :header-rows: 1
+
+   * - Drawing
+     - Area (um2)
+     - Ours over it
+   * - ours, in the ring
+     - 1808.592
+     -
+   * - kit, in the ring
+     - 1717.094
+     - 1.053
+   * - kit, without the ring
+     - 1528.201
+     - 1.183
+
+Currents
+~~~~~~~~
+
+Every conductor is sized for the side's current in each mode and checked
+against the limits of the SG13G2 Process Specification, section 2.15. They
+hold for 11 years at 105 C, and the hottest corner is 85 C. The currents
+given to the generator are the op bench's side current at most_current (ss,
+bcs, 3.6 V, 85 C), 26.43, 28.25 and 31.88 mA in low, mid and full mode in
+case ``trim1.5k_k0.22_on0.07`` of ``sh study/crossings/run.sh 5 7``, rounded
+up to whole mA. The CS current divides evenly over the 56 CS fingers in
+every mode, while the CG current divides over the fingers of the cells that
+are on. The drain conductors therefore carry most in low mode, with 5 of the
+7 units on, the source conductors most in full mode, and the mid node
+carries the difference, which is zero in full mode. Each conductor is drawn
+at the least width or cut count on the 5 nm grid that carries its greatest
+current, so the drain and source Metal2 columns, the Metal3 straps and the
+mid crossing have less than 1 % to spare.
+
+.. list-table:: Current per conductor and mode (mA), ``ascstack prim array ... --fold 8 --report``
+   :header-rows: 1
+
+   * - Conductor
+     - Drawn
+     - Low
+     - Mid
+     - Full
+     - Carries
+   * - array current
+     -
+     - 27.000
+     - 29.000
+     - 32.000
+     -
+   * - CG units on
+     -
+     - 5
+     - 6
+     - 7
+     -
+   * - drain column, contacts
+     - 40 Cont cuts
+     - 1.350
+     - 1.208
+     - 1.143
+     - 12.000
+   * - drain column, Metal1 between Via1 cuts
+     - Metal1 0.21 um
+     - 0.082
+     - 0.073
+     - 0.069
+     - 0.360
+   * - drain column, Via1
+     - 33 Via1 cuts
+     - 1.350
+     - 1.208
+     - 1.143
+     - 13.200
+   * - drain column, Metal2
+     - Metal2 0.675 um
+     - 1.350
+     - 1.208
+     - 1.143
+     - 1.350
+   * - drain columns, Via2 to their strap
+     - see drain straps
+     - 2.700
+     - 2.417
+     - 2.286
+     - see drain straps
+   * - drain strap, Metal3
+     - see drain straps
+     - 10.800
+     - 9.667
+     - 9.143
+     - see drain straps
+   * - source column, contacts
+     - 28 Cont cuts
+     - 0.964
+     - 1.036
+     - 1.143
+     - 8.400
+   * - source column, Metal1 between Via1 cuts
+     - Metal1 0.21 um
+     - 0.080
+     - 0.086
+     - 0.095
+     - 0.360
+   * - source column, Via1
+     - 24 Via1 cuts
+     - 0.964
+     - 1.036
+     - 1.143
+     - 9.600
+   * - source column, Metal2
+     - Metal2 0.575 um
+     - 0.964
+     - 1.036
+     - 1.143
+     - 1.150
+   * - source column, Via2 to its strap
+     - 5 Via2 cuts
+     - 0.964
+     - 1.036
+     - 1.143
+     - 2.000
+   * - source strap, Metal3
+     - Metal3 2.29 um
+     - 3.857
+     - 4.143
+     - 4.571
+     - 4.580
+   * - mid column, contacts
+     - 28 Cont cuts
+     - 0.482
+     - 0.518
+     - 0.000
+     - 8.400
+   * - mid column, Metal1 between Via1 cuts
+     - Metal1 0.21 um
+     - 0.040
+     - 0.043
+     - 0.000
+     - 0.360
+   * - mid column, Via1
+     - 24 Via1 cuts
+     - 0.482
+     - 0.518
+     - 0.000
+     - 9.600
+   * - mid column, Metal2
+     - Metal2 0.2 um
+     - 0.482
+     - 0.518
+     - 0.000
+     - 0.600
+   * - mid column, Via2 to its strap
+     - 5 Via2 cuts
+     - 0.482
+     - 0.518
+     - 0.000
+     - 2.000
+   * - mid strap of a row, Metal3
+     - Metal3 2.075 um
+     - 3.857
+     - 4.143
+     - 0.000
+     - 4.150
+   * - mid strap, Via3 to the crossing
+     - 30 Via3 cuts
+     - 3.857
+     - 4.143
+     - 0.000
+     - 12.000
+   * - mid-node crossing, Metal4
+     - Metal4 3.09 um
+     - 6.171
+     - 4.143
+     - 0.000
+     - 6.180
+
+Each drain strap is sized for the rows beside it, for the greatest current
+over the modes, which is low mode's but for the CG2 strap, where it is mid
+mode's. Where the drain columns of two rows meet under a strap, their Via2
+cuts carry both columns, 2.700 mA in low mode. The generator takes that
+figure at every shared strap, the CG2 strap included, although the CG2 cell
+is off in low mode and its columns carry at most 2.417 mA there (mid mode).
+
+.. list-table:: Drain straps, same report
+   :header-rows: 1
+
+   * - Centre y (um)
+     - Rows
+     - Metal3 width (um)
+     - Strap (mA)
+     - Strap carries (mA)
+     - Via2 cuts a column
+     - Via2 (mA)
+     - Via2 carries (mA)
+   * - -0.22
+     - 0
+     - 2.7
+     - 5.400
+     - 5.400
+     - 5
+     - 1.350
+     - 2.000
+   * - 28.76
+     - 1 and 2
+     - 4.835
+     - 9.667
+     - 9.670
+     - 12
+     - 2.700
+     - 4.800
+   * - 57.74
+     - 3 and 4
+     - 5.4
+     - 10.800
+     - 10.800
+     - 13
+     - 2.700
+     - 5.200
+   * - 86.72
+     - 5 and 6
+     - 5.4
+     - 10.800
+     - 10.800
+     - 13
+     - 2.700
+     - 5.200
+
+The op current is the greatest average current in low mode only. At
+most_current the pcomp bench draws less supply power at OCP1dB than at rest
+in low mode (193.0 against 197.1 mW), but more in mid mode (212.0 against
+210.5 mW) and in full mode (244.8 against 237.3 mW). A copy of that bench's
+deck with a 0 V meter in each side's drain feed gave the side current
+averaged over the same periods as the bench's supply power. Low mode's falls
+from 26.43 mA at rest to 25.17 mA at the top level (4 dBm available), mid
+mode's rises to 28.56 mA, and full mode's rises to 32.86 mA at 2 dBm and
+33.19 mA at 4 dBm, or about 32.9 mA at its OCP1dB drive (2.38 dBm). Full
+mode thus runs past the 32 mA that the array is sized for. At 32.9 to
+33.2 mA the source columns' Metal2 and the source straps carry 2 to 4 % more
+than their limits at 105 C, while every other conductor still holds. At the
+other corners and crossings the rise of the pcomp bench's supply power over
+its rest value, put wholly on the two sides, leaves every mode under its
+sizing current at OCP1dB. At the top level full mode at ff_hot_high comes
+to about 32.1 mA, just past its 32 mA.
+
+Pictures
+~~~~~~~~
+
+The pictures are drawn from the GDS that ``make drive`` writes, in the kit's
+layer colours and with every level of the hierarchy shown. The Metal3
+straps are red, the Metal4 lines light green, Metal1 light blue and Metal2
+grey. The whole array in its ring comes from::
+
+    .venv/bin/python -m ascstack.layout.png build/gds/drive_array.gds drive_array \
+        doc/figures/drive_array.png --width 600
+
+.. image:: figures/drive_array.png
+   :width: 300px
+   :alt: the folded array of seven rows in its ptap ring, with the drain straps and Metal4 lines
+
+Rows 1 and 2 (cell CG2), with the CG contact row and drain strap that they
+share and the shared CS contact rows below and above them, come from::
+
+    .venv/bin/python -m ascstack.layout.png build/gds/drive_array.gds drive_array \
+        doc/figures/drive_array_rows.png --width 800 --box=-1,13.8,17,44.2
+
+.. image:: figures/drive_array_rows.png
+   :alt: rows 1 and 2 of the array with their shared drain strap, source and mid straps and contact rows
+
 The halved-CG fault
 -------------------
 
