@@ -38,13 +38,14 @@ cells: venv
 	$(ASCSTACK) prim rppd --values 1k --build $(BUILD)
 	$(ASCSTACK) prim rppd --values 4k --width 0.5u --name rppd_4k_w0p5 --build $(BUILD)
 
-# the driver's schematic netlist, its benches and its cell array, whose
-# conductors are sized for the op bench's side current at most_current
-# (26.43, 28.25 and 31.88 mA) rounded up to whole mA
+# the driver's schematic netlist, its benches and its cell array. The
+# conductors are sized for the side current at most_current: the op bench's
+# 26.43 mA in low mode, and in mid and full mode the average under drive,
+# which rises to 28.56 and 33.19 mA at the pcomp bench's top level.
 drive: venv
 	$(ASCSTACK) block drive --build $(BUILD)
 	$(ASCSTACK) prim array --cells 1,2,4 --wcs 80u --wcg 112u --fingers 8 --fold 8 --name drive_array \
-		--current low=27m,mid=29m,full=32m --modes low=101,mid=110,full=111 --build $(BUILD)
+		--current low=27m,mid=30m,full=34m --modes low=101,mid=110,full=111 --build $(BUILD)
 
 # The closed-ring rule over every built array. Finding no array GDS at all is a
 # failure, never an empty pass.

@@ -685,14 +685,32 @@ def test_make_fails_without_array_gds(tmp_path):
     assert f"no array GDS in {tmp_path}/gds" in result.stdout + result.stderr
 
 
+def ringed_drive_array(build):
+    drive = Drawing("drive_array")
+    ring(drive, drive.top, around(array(drive, drive.top)))
+    drive.write(build / "gds" / "drive_array.gds")
+
+
+def test_make_fails_without_the_drive_array(tmp_path):
+    (tmp_path / "gds").mkdir()
+    good = Drawing("array_good")
+    ring(good, good.top, around(array(good, good.top)))
+    good.write(tmp_path / "gds" / "array_good.gds")
+    result = make_check_rings(tmp_path)
+    assert result.returncode != 0
+    assert "drive_array.gds: FAIL, no such file" in result.stdout
+
+
 def test_make_checks_every_array_gds(tmp_path):
     (tmp_path / "gds").mkdir()
+    ringed_drive_array(tmp_path)
     good = Drawing("array_good")
     ring(good, good.top, around(array(good, good.top)))
     good.write(tmp_path / "gds" / "array_good.gds")
     result = make_check_rings(tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "array_good.gds: pass" in result.stdout
+    assert "drive_array.gds: pass" in result.stdout
 
     bad = Drawing("array_bad")
     array(bad, bad.top)
