@@ -53,6 +53,12 @@ check-rings: venv
 	@test -n "$(wildcard $(BUILD)/gds/array_*.gds)" || { echo "check-rings: no array GDS in $(BUILD)/gds" >&2; exit 1; }
 	$(PYTHON) -m ascstack.checks.rings $(RINGED_GDS)
 
+# pictures of the driver's cell array in doc/drive.rst
+figures: drive
+	$(PYTHON) -m ascstack.layout.png $(BUILD)/gds/drive_array.gds drive_array doc/figures/drive_array.png --width 400
+	$(PYTHON) -m ascstack.layout.png $(BUILD)/gds/drive_array.gds drive_array doc/figures/drive_array_rows.png \
+		--width 600 --box=-1,13.8,17,44.2
+
 # our cells against the same devices drawn with the kit's nmosHV PCells
 density: cells drive
 	$(VENV)/bin/python -m ascstack.density --build $(BUILD)
@@ -63,4 +69,4 @@ test: venv
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: venv run cells drive check-rings density test clean
+.PHONY: venv run cells drive check-rings figures density test clean

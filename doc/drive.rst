@@ -969,7 +969,7 @@ draws the array into ``build/gds/drive_array.gds``. The rows, the outline
 and the currents below come from the same command with ``--report``::
 
     .venv/bin/ascstack prim array --cells 1,2,4 --wcs 80u --wcg 112u --fingers 8 --fold 8 \
-        --name drive_array --current low=27m,mid=29m,full=32m --modes low=101,mid=110,full=111 --report
+        --name drive_array --current low=27m,mid=30m,full=34m --modes low=101,mid=110,full=111 --report
 
 .. list-table:: Rows from the bottom, ``ascstack prim array ... --fold 8 --report``
    :header-rows: 1
@@ -1029,7 +1029,7 @@ the two rows beside it must hold the same cell. The generator refuses a
 itself.
 
 Every source, mid and drain column of contacts is taken up through Via1 to a
-Metal2 column over it, as wide as its current needs (0.575, 0.2 and
+Metal2 column over it, as wide as its current needs (0.61, 0.2 and
 0.675 um). The drain columns run on past the CG edge of their row to the
 middle of the CG contact row, where the columns of the two rows meet under a
 Metal3 drain strap and Via2 joins them to it. The two rows beside a CG
@@ -1095,18 +1095,18 @@ Currents
 
 Every conductor is sized for the side's current in each mode and checked
 against the limits of the SG13G2 Process Specification, section 2.15. They
-hold for 11 years at 105 C, and the hottest corner is 85 C. The currents
-given to the generator are the op bench's side current at most_current (ss,
-bcs, 3.6 V, 85 C), 26.43, 28.25 and 31.88 mA in low, mid and full mode in
-case ``trim1.5k_k0.22_on0.07`` of ``sh study/crossings/run.sh 5 7``, rounded
-up to whole mA. The CS current divides evenly over the 56 CS fingers in
-every mode, while the CG current divides over the fingers of the cells that
-are on. The drain conductors therefore carry most in low mode, with 5 of the
-7 units on, the source conductors most in full mode, and the mid node
-carries the difference, which is zero in full mode. Each conductor is drawn
-at the least width or cut count on the 5 nm grid that carries its greatest
-current, so the drain and source Metal2 columns, the Metal3 straps and the
-mid crossing have less than 1 % to spare.
+hold for 11 years at 105 C, and the hottest corner is 85 C. The currents are
+those of most_current (ss, bcs, 3.6 V, 85 C), the crossing with the highest
+side current, in case ``trim1.5k_k0.22_on0.07`` of ``sh study/crossings/run.sh
+5 7``. At rest the op bench gives 26.43, 28.25 and 31.88 mA in low, mid and
+full mode. Under drive the average side current falls in low mode but rises
+in mid and full mode, so the array is sized for 27, 30 and 34 mA (see below).
+The CS current divides evenly over the 56 CS fingers in every mode, while the
+CG current divides over the fingers of the cells that are on. The drain
+conductors therefore carry most in low mode, with 5 of the 7 units on, the
+source conductors most in full mode, and the mid node carries the difference,
+which is zero in full mode. Each conductor is drawn at the least width or cut
+count on the 5 nm grid that carries its greatest current.
 
 .. list-table:: Current per conductor and mode (mA), ``ascstack prim array ... --fold 8 --report``
    :header-rows: 1
@@ -1120,8 +1120,8 @@ mid crossing have less than 1 % to spare.
    * - array current
      -
      - 27.000
-     - 29.000
-     - 32.000
+     - 30.000
+     - 34.000
      -
    * - CG units on
      -
@@ -1132,121 +1132,121 @@ mid crossing have less than 1 % to spare.
    * - drain column, contacts
      - 40 Cont cuts
      - 1.350
-     - 1.208
-     - 1.143
+     - 1.250
+     - 1.214
      - 12.000
    * - drain column, Metal1 between Via1 cuts
      - Metal1 0.21 um
      - 0.082
-     - 0.073
-     - 0.069
+     - 0.076
+     - 0.074
      - 0.360
    * - drain column, Via1
      - 33 Via1 cuts
      - 1.350
-     - 1.208
-     - 1.143
+     - 1.250
+     - 1.214
      - 13.200
    * - drain column, Metal2
      - Metal2 0.675 um
      - 1.350
-     - 1.208
-     - 1.143
+     - 1.250
+     - 1.214
      - 1.350
    * - drain columns, Via2 to their strap
      - see drain straps
      - 2.700
-     - 2.417
-     - 2.286
+     - 2.500
+     - 2.429
      - see drain straps
    * - drain strap, Metal3
      - see drain straps
      - 10.800
-     - 9.667
-     - 9.143
+     - 10.000
+     - 9.714
      - see drain straps
    * - source column, contacts
      - 28 Cont cuts
      - 0.964
-     - 1.036
-     - 1.143
+     - 1.071
+     - 1.214
      - 8.400
    * - source column, Metal1 between Via1 cuts
      - Metal1 0.21 um
      - 0.080
-     - 0.086
-     - 0.095
+     - 0.089
+     - 0.101
      - 0.360
    * - source column, Via1
      - 24 Via1 cuts
      - 0.964
-     - 1.036
-     - 1.143
+     - 1.071
+     - 1.214
      - 9.600
    * - source column, Metal2
-     - Metal2 0.575 um
+     - Metal2 0.61 um
      - 0.964
-     - 1.036
-     - 1.143
-     - 1.150
+     - 1.071
+     - 1.214
+     - 1.220
    * - source column, Via2 to its strap
-     - 5 Via2 cuts
+     - 6 Via2 cuts
      - 0.964
-     - 1.036
-     - 1.143
-     - 2.000
+     - 1.071
+     - 1.214
+     - 2.400
    * - source strap, Metal3
-     - Metal3 2.29 um
+     - Metal3 2.43 um
      - 3.857
-     - 4.143
-     - 4.571
-     - 4.580
+     - 4.286
+     - 4.857
+     - 4.860
    * - mid column, contacts
      - 28 Cont cuts
      - 0.482
-     - 0.518
+     - 0.536
      - 0.000
      - 8.400
    * - mid column, Metal1 between Via1 cuts
      - Metal1 0.21 um
      - 0.040
-     - 0.043
+     - 0.045
      - 0.000
      - 0.360
    * - mid column, Via1
      - 24 Via1 cuts
      - 0.482
-     - 0.518
+     - 0.536
      - 0.000
      - 9.600
    * - mid column, Metal2
      - Metal2 0.2 um
      - 0.482
-     - 0.518
+     - 0.536
      - 0.000
      - 0.600
    * - mid column, Via2 to its strap
      - 5 Via2 cuts
      - 0.482
-     - 0.518
+     - 0.536
      - 0.000
      - 2.000
    * - mid strap of a row, Metal3
-     - Metal3 2.075 um
+     - Metal3 2.145 um
      - 3.857
-     - 4.143
+     - 4.286
      - 0.000
-     - 4.150
+     - 4.290
    * - mid strap, Via3 to the crossing
      - 30 Via3 cuts
      - 3.857
-     - 4.143
+     - 4.286
      - 0.000
      - 12.000
    * - mid-node crossing, Metal4
      - Metal4 3.09 um
      - 6.171
-     - 4.143
+     - 4.286
      - 0.000
      - 6.180
 
@@ -1255,7 +1255,7 @@ over the modes, which is low mode's but for the CG2 strap, where it is mid
 mode's. Where the drain columns of two rows meet under a strap, their Via2
 cuts carry both columns, 2.700 mA in low mode. The generator takes that
 figure at every shared strap, the CG2 strap included, although the CG2 cell
-is off in low mode and its columns carry at most 2.417 mA there (mid mode).
+is off in low mode and its columns carry at most 2.500 mA there (mid mode).
 
 .. list-table:: Drain straps, same report
    :header-rows: 1
@@ -1278,9 +1278,9 @@ is off in low mode and its columns carry at most 2.417 mA there (mid mode).
      - 2.000
    * - 28.76
      - 1 and 2
-     - 4.835
-     - 9.667
-     - 9.670
+     - 5
+     - 10.000
+     - 10.000
      - 12
      - 2.700
      - 4.800
@@ -1305,29 +1305,26 @@ The op current is the greatest average current in low mode only. At
 most_current the pcomp bench draws less supply power at OCP1dB than at rest
 in low mode (193.0 against 197.1 mW), but more in mid mode (212.0 against
 210.5 mW) and in full mode (244.8 against 237.3 mW). A copy of that bench's
-deck with a 0 V meter in each side's drain feed gave the side current
-averaged over the same periods as the bench's supply power. Low mode's falls
-from 26.43 mA at rest to 25.17 mA at the top level (4 dBm available), mid
-mode's rises to 28.56 mA, and full mode's rises to 32.86 mA at 2 dBm and
-33.19 mA at 4 dBm, or about 32.9 mA at its OCP1dB drive (2.38 dBm). Full
-mode thus runs past the 32 mA that the array is sized for. At 32.9 to
-33.2 mA the source columns' Metal2 and the source straps carry 2 to 4 % more
-than their limits at 105 C, while every other conductor still holds. At the
+deck with a 0 V meter in each side's drain feed, run by hand outside the
+project's commands, gave the side current averaged over the same periods as
+the bench's supply power. Low mode's falls from 26.43 mA at rest to
+25.17 mA at the top level (4 dBm available), mid mode's rises to 28.56 mA,
+and full mode's rises to 32.86 mA at 2 dBm and 33.19 mA at 4 dBm. The array
+is therefore sized for 30 mA in mid mode and 34 mA in full mode. At the
 other corners and crossings the rise of the pcomp bench's supply power over
-its rest value, put wholly on the two sides, leaves every mode under its
-sizing current at OCP1dB. At the top level full mode at ff_hot_high comes
-to about 32.1 mA, just past its 32 mA.
+its rest value, put wholly on the two sides, leaves every mode under these
+currents.
 
 Pictures
 ~~~~~~~~
 
-The pictures are drawn from the GDS that ``make drive`` writes, in the kit's
+The pictures are drawn by ``make figures`` from the GDS that ``make drive`` writes, in the kit's
 layer colours and with every level of the hierarchy shown. The Metal3
 straps are red, the Metal4 lines light green, Metal1 light blue and Metal2
 grey. The whole array in its ring comes from::
 
     .venv/bin/python -m ascstack.layout.png build/gds/drive_array.gds drive_array \
-        doc/figures/drive_array.png --width 600
+        doc/figures/drive_array.png --width 400
 
 .. image:: figures/drive_array.png
    :width: 300px
@@ -1337,7 +1334,7 @@ Rows 1 and 2 (cell CG2), with the CG contact row and drain strap that they
 share and the shared CS contact rows below and above them, come from::
 
     .venv/bin/python -m ascstack.layout.png build/gds/drive_array.gds drive_array \
-        doc/figures/drive_array_rows.png --width 800 --box=-1,13.8,17,44.2
+        doc/figures/drive_array_rows.png --width 600 --box=-1,13.8,17,44.2
 
 .. image:: figures/drive_array_rows.png
    :alt: rows 1 and 2 of the array with their shared drain strap, source and mid straps and contact rows
