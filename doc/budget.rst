@@ -74,8 +74,8 @@ drawn area of that part comes from the project's own generators:
 ``ascstack prim rppd --values 9.8k,21k,64.4k,30.8k,14k --width 0.5u --report``
 for the level ladder with its on-step tap, ``ascstack prim rppd --values 3k
 --width 2u --report`` for a load shunt and ``ascstack prim rppd --values 1.5k
---width 2u --report`` for a trim resistor. The arrays, rings, devices and straps keep the plan's
-figures.
+--width 2u --report`` for a trim resistor. The cell arrays are drawn (``make drive``), and the
+rings, devices and straps keep the plan's figures.
 
 .. list-table::
    :header-rows: 1
@@ -85,10 +85,12 @@ figures.
      - Schematic now (um2)
    * - two cell arrays, 7 units each
      - 4500
-     - 4500 (plan)
+     - 3617 (2 x 1808.6 um2 drawn with their ptap rings, ``ascstack prim array ... --fold 8
+       --report``)
    * - ptap rings around the arrays and the tile
      - 1500
-     - 1500 (plan)
+     - 1500 (plan; the arrays' own rings are now in the row above, and the line is kept for the
+       bias cell's rings and the tile's)
    * - CG bypass
      - 4300 (6 x 1 pF)
      - 2259 (6 x 0.5 pF at 376.6 um2)
@@ -122,13 +124,13 @@ figures.
      - 6000 (plan)
    * - total
      - 29700
-     - 31179
+     - 30296
 
-The budget is 1179 um2 (3.9 %) over the row. The drain load of the
+The budget is 296 um2 (1.0 %) over the row. The drain load of the
 large-signal study is most of it: the output match reaches 51 ohm only with
 3.14 pF in series, where 80 ohm took 1.34 pF, and 47 ohm would take 8.8 pF
 (12280 um2 for both sides). The smaller CG bypass gives back 2041 um2 of
 that. The plan names the VDD bypass as the first lever, to be set by
 simulation, and no bench has a supply path that could set it yet. At 5 pF
-the budget would be 28998 um2. Until such a bench sizes it, the area row
+the budget would be 28115 um2. Until such a bench sizes it, the area row
 stays listed in ``signoff/pending`` with this figure.
