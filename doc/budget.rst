@@ -9,8 +9,10 @@ whose whole run took 2 min 27 s on the commit that added the power-up bench,
 3 min 43 s once the sp bench was in, 20 min 32 s once the pcomp and stress
 benches and the halved-CG fault were in, 22 min 1 s with the large-signal
 study's design options and tests, 19 min 42 s with the study's chosen
-point drawn (the tile of commit 1fb49a4), and 33 min 26 s once the crossings
-study added three corners to ``signoff/drive.toml`` (commit 2a19172).
+point drawn (the tile of commit 1fb49a4), 33 min 26 s once the crossings
+study added three corners to ``signoff/drive.toml`` (commit 2a19172), and
+41 min 1 s once one side's cell array, its ring faults and the ``drive_side``
+subcircuits landed (commit 735c83c).
 Per-step times are read from the tools' own timings in that log.
 
 .. list-table::
@@ -26,7 +28,8 @@ Per-step times are read from the tools' own timings in that log.
      - 3
      - 3.6 in the clean-clone run that added the benches (1018 tests, 217 s), 3.2 with the
        study's design options (1051 tests, 191 s), 4.1 with the study's chosen point (1149 tests,
-       245 s) and 4.4 with the crossings (1240 tests, 266 s), over the plan's line each time. The tile runs of the
+       245 s), 4.4 with the crossings (1240 tests, 266 s) and 4.6 with the cell array (1418 tests,
+       278 s), over the plan's line each time. The tile runs of the
        compression and stress cross-checks (``tests/test_pcomp_bench.py`` and
        ``tests/test_stress_bench.py``) take about 100 s of it and ``tests/test_sim.py`` about 60 s.
        The whole run stays far inside its 60 minutes, so the line was left as it is.
@@ -35,7 +38,8 @@ Per-step times are read from the tools' own timings in that log.
      - about 0.7 (faults 21 s)
    * - ``signoff run`` of the driver: DRC, LVS, extraction
      - 8
-     - not built (no layout); op and power-up benches 31 s at three corners, startup_removed fault 29 s
+     - 2.2 for the cell array alone (``drive_array``: DRC 11 s, LVS 1 s, extraction with
+       resistance 119 s); the side, bias and top cells are not drawn yet
    * - sp bench, 3 corners and 40 mismatch samples
      - 6
      - about 0.7, inside the driver's spec check of 73 s (``taskset -c 0,1 signoff run signoff/drive.toml``, 1 min 44 s whole)
@@ -45,21 +49,25 @@ Per-step times are read from the tools' own timings in that log.
        signoff run signoff/drive.toml``, about 110 s per pcomp run and 125 s per stress run on one
        core, two runs at a time). The driver's whole spec check took 472 s at three corners and
        788 s at six, once the crossings ff_hot_high, ff_hot_low and ss_cold became corners. The
-       -10 dBm level of the compression sweep was dropped to pay for part of that.
+       -10 dBm level of the compression sweep was dropped to pay for part of that. With the
+       ``drive_side`` subcircuits it took 1110 s. Other runs used the machine's other cores during
+       that run, and the rise was not isolated.
    * - planted faults of the driver
      - 10
      - 6.9 when the halved-CG fault landed (416 s: ``halve_cg_largest``, whose build and stress
        bench at three corners take most of it, and ``startup_removed``), 6.4 with the
-       large-signal study's point (384 s) and 14.5 at six corners (871 s)
+       large-signal study's point (384 s), 14.5 at six corners (871 s) and 16.2 with the two ring
+       faults of the cell array (972 s; each rebuilds the driver with ``make drive``)
    * - total
      - 50
-     - 33.4 (whole clean-clone run with the crossings held at six corners; in it the unit tests
-       took 266 s for 1240 tests, the driver's spec check 788 s and its faults 871 s)
+     - 41.0 (whole clean-clone run with the cell array drawn; in it the unit tests took 278 s for
+       1418 tests, the driver's spec check 1110 s and its four faults 972 s)
 
 The three crossing corners doubled the driver's spec and fault lines on the
 schematic. The plan's layout budget assumes three corners and an extraction
-slowdown of 2.4, which at six corners would take the spec and fault lines to
-about 31 and 35 minutes and the whole run past 60. The layout step must
+slowdown of 2.4, which at six corners would take the spec and fault lines
+of the last run (18.5 and 16.2 minutes) to about 44 and 39 minutes and the
+whole run far past 60. The layout step must
 therefore shorten the benches (the pcomp bench first) or hold fewer rows at
 the crossing corners before every bench runs on the extracted netlist.
 
