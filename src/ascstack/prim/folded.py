@@ -16,7 +16,7 @@ from ascstack import DesignError, currents, netlist
 from ascstack.layout import magic
 from ascstack.layout.rules import GRID_NM, RULES, nm
 from ascstack.prim import cascode, ring
-from ascstack.prim.array import CELLS, gate_net
+from ascstack.prim.array import CELLS, gate_net, greatest
 
 # Metal2 and Metal3 space next to a line wider than 0.39 um (SG13G2 Layout Rules, M2.e and Mn.e)
 WIDE_SPACE = 240
@@ -329,15 +329,6 @@ def mode_currents(folded, on, current, cuts):
         "mid_via3": max(abs(value) for value in mid_rows),
         "mid_crossing": crossing,
     }
-
-
-def greatest(table, key):
-    """(value, mode) of the largest figure over the modes; the first mode on a tie."""
-    best = None
-    for mode, figures in table.items():
-        if best is None or figures[key] > best[0]:
-            best = (figures[key], mode)
-    return best
 
 
 def current_table(folded):
