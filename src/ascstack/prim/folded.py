@@ -16,7 +16,7 @@ from ascstack import DesignError, currents, netlist
 from ascstack.layout import magic
 from ascstack.layout.rules import GRID_NM, RULES, nm
 from ascstack.prim import cascode, ring
-from ascstack.prim.array import CELLS, gate_net, greatest
+from ascstack.prim.array import CELLS, devices, gate_net, greatest
 
 # Metal2 and Metal3 space next to a line wider than 0.39 um (SG13G2 Layout Rules, M2.e and Mn.e)
 WIDE_SPACE = 240
@@ -773,21 +773,6 @@ def minimum_area(folded):
 
 
 # Netlist and build
-
-def devices(folded):
-    """One CS and one CG instance per finger pair, grouped by cell, in the
-    order of the unfolded array's netlist."""
-    groups, finger = [], 0
-    for weight in folded.weights:
-        listed = []
-        for _ in range(weight * folded.fingers):
-            finger += 1
-            listed.append({"name": f"cs{finger}", "d": "MID", "g": "GCS", "s": "S", "w": folded.finger_cs})
-            listed.append({"name": f"cg{finger}", "d": "D", "g": gate_net(weight), "s": "MID",
-                           "w": folded.finger_cg})
-        groups.append({"weight": weight, "net": gate_net(weight), "devices": listed})
-    return groups
-
 
 def build(folded, folder):
     """Draw the rows, then the closed ptap ring round them. Returns the Ring,
