@@ -90,8 +90,8 @@ Against case ``base``, the three together take 0.74 to 1.15 dB off full
 mode's S21 and 0.13 to 0.31 dB off low mode's, at every corner and crossing.
 
 Every binding row and every row of our own now holds at the three locked
-corners and the eight crossings. The narrowest margins, from the tables
-below:
+corners and the eight crossings on the schematic. The narrowest margins,
+from the tables below:
 
 .. list-table:: Least margin of each row over typ, slow, fast and the eight crossings
    :header-rows: 1

@@ -667,10 +667,13 @@ The layout of build step 7 lands in three parts, and the top cell follows them:
        row is closed on a full local extraction before the top cell and its benches land. A row
        that the extracted driver misses is mended with the levers of the plan's large-signal
        section, and is listed only after three recorded attempts cannot close it.
-     - Not run yet. The extracted side inside the schematic driver at typ, slow, fast and the three
-       crossings held as corners (``ascstack sim drive`` with the extracted side), build step 7,
-       part 2. The extracted bias inside the driver, part 3. Then every row closed on a full local
-       extraction (``ascstack sim drive --extracted``) before the top cell lands.
+     - The drawn cell array, extracted and run inside the schematic driver, fails S21 at slow in
+       every mode through its CS gate feed resistance, and its CG drain-source peak at fast in
+       full mode exceeds 3.3 V. Not run yet: the extracted side inside the schematic driver at
+       typ, slow, fast and the three crossings held as corners (``ascstack sim drive`` with the
+       extracted side), build step 7, part 2. The extracted bias inside the driver, part 3. Then
+       every row closed on a full local extraction (``ascstack sim drive --extracted``) before
+       the top cell lands.
    * - L-3
      - The halved-CG catch can be lost after extraction.
      - On the schematic before the crossings study the faulty copy read 3.327 V at fast against

@@ -593,10 +593,12 @@ Over the 40 mismatch samples at typ (seeds 1 to 40, every mode of a sample on
 the same draw, ``sh study/crossings/run.sh 7 6``, case ``chosen_mc``) the
 spread lies between 1.002 dB and 1.066 dB. The rows ``s21_min`` (at least
 10 dB), ``s21_spread`` and ``s21_spread_mismatch`` (at most 2 dB) and
-``mu_min`` (at least 1) are met at every corner. Of the gain rows, low
-mode's S21 at slow, 10.27 dB, has the least margin. Full mode's S11 is the
-worst of the three modes, since the input match is sized for full mode
-without the trim (see Match and inductors).
+``mu_min`` (at least 1) are met at every corner on the schematic. Of the
+gain rows, low mode's S21 at slow, 10.27 dB, has the least margin. With the
+drawn cell array in place of the schematic one, S21 falls under 10 dB at
+slow in every mode, because of the array's CS gate feed resistance. Full
+mode's S11 is the worst of the three modes, since the input match is sized
+for full mode without the trim (see Match and inductors).
 
 mu is least at the 0.1 GHz end of the sweep in every mode and corner. There
 the chokes and the shunt inductor short the drain and the series capacitor
@@ -929,19 +931,20 @@ select (``xfull_select``), and the select inverter makes ``en2_bb``.
      - 2.741 (NOR PMOS on the rail)
      - 3.204 (CG, side P)
 
-Every binding row of these benches holds at every corner. Full-mode OCP1dB
-is least at slow (12.39 dBm) and the span least at fast (4.28 dB). The CG
-sets the Vds peak at fast (3.291 V, drain at OUTP against the mid node),
-9 mV under its row, and the parked CG2 gate the Vgd peak in low mode
-(3.074 V). The CG4 gate's own RF swing over its 0.5 pF bypass sets the Vgb
-peak at slow (2.906 V, gate against the grounded bulk). The other peaks come
-from the switch logic on the internal rail, which now includes the trim's
-NOR and the trim switches' gates on ``full_on``, and hardly move with the
-drive. The load is low enough that the parked gates hold their gate-drain
-rating with a hard bypass, so no follower capacitors are drawn. Against case
-``base``, full-mode OCP1dB is 0.37 dB lower at typ, 0.02 dB higher at slow
-and 0.44 dB lower at fast. The trim raised it in the study, and the lower on
-level takes it down again.
+Every binding row of these benches holds at every corner on the schematic.
+With the drawn cell array, the CG drain-source peak at fast in full mode
+exceeds 3.3 V. Full-mode OCP1dB is least at slow (12.39 dBm) and the span
+least at fast (4.28 dB). The CG sets the Vds peak at fast (3.291 V, drain at
+OUTP against the mid node), 9 mV under its row, and the parked CG2 gate the
+Vgd peak in low mode (3.074 V). The CG4 gate's own RF swing over its 0.5 pF
+bypass sets the Vgb peak at slow (2.906 V, gate against the grounded bulk).
+The other peaks come from the switch logic on the internal rail, which now
+includes the trim's NOR and the trim switches' gates on ``full_on``, and
+hardly move with the drive. The load is low enough that the parked gates
+hold their gate-drain rating with a hard bypass, so no follower capacitors
+are drawn. Against case ``base``, full-mode OCP1dB is 0.37 dB lower at typ,
+0.02 dB higher at slow and 0.44 dB lower at fast. The trim raised it in the
+study, and the lower on level takes it down again.
 
 The DC saving and the spread pull against each other (design review R4-7).
 Low mode's lower on level gives the span for less gain than a lower current
@@ -1059,6 +1062,8 @@ pins on Metal4, and the ring is B on Metal1. ``signoff run
 signoff/drive.toml`` checks the array alone in DRC and LVS (cell
 ``drive_array``, with D and S joined), while every row of the specification
 is still held on the schematic until the driver's top cell is laid out.
+Run inside the schematic driver, the drawn array already fails S21 at slow
+and the drain-source rating at fast.
 
 Area
 ~~~~
